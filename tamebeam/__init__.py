@@ -1,0 +1,1 @@
+"""tamebeam: production calibration and bench measurements for the receive channel."""

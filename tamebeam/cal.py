@@ -1,0 +1,216 @@
+"""Production calibration of the vector modulator.
+
+For each range the tester measures the I and Q vectors alone, each polarity, at a few DAC
+codes, and the zero vector (both codes 0) at all four polarity pairs. We fit magnitude and
+phase against code, predict every code and polarity pair by superposition, and pick for each
+of the sixteen states the pair nearest a circle of ideal 22.5 deg steps. The common phase and
+the radius of that circle are searched to minimise the worst state.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+CODES = (2, 4, 8, 16, 24, 31)
+FULL_CODE = 31
+STATES = 16
+STEP_DEG = 22.5
+
+# refusal bounds
+POLARITY_TOLERANCE_DEG = 20.0
+ANGLE_RANGE_DEG = (60.0, 120.0)
+WORST_STATE_BOUND = 0.12
+
+
+class CalibrationError(ValueError):
+    """The measurement cannot be calibrated; the message says why."""
+
+
+@dataclass
+class Measurement:
+    """One range's calibration measurement.
+
+    vectors[v, p, c, f]: the output phasor with vector v (0 = I, 1 = Q) alone at polarity p and
+    code CODES[c], the other vector at code 0 and polarity 0, at frequency f.
+    zero[pi, pq, f]: both codes 0, at I polarity pi and Q polarity pq.
+    """
+
+    frequencies: np.ndarray
+    vectors: np.ndarray
+    zero: np.ndarray
+
+
+@dataclass
+class Entry:
+    i_code: int
+    i_pol: int
+    q_code: int
+    q_pol: int
+
+    def word(self) -> int:
+        """12-bit table word: {q_pol, q_code, i_pol, i_code}."""
+        return (self.q_pol << 11) | (self.q_code << 6) | (self.i_pol << 5) | self.i_code
+
+
+@dataclass
+class Solution:
+    entries: list[Entry]
+    offset_deg: float
+    radius: float
+    worst_error: float
+    predicted: np.ndarray
+
+
+def check(measurement: Measurement) -> None:
+    """Refuse a measurement that is missing, garbled or physically wrong."""
+    frequencies = np.asarray(measurement.frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0:
+        raise CalibrationError("frequencies must be a non-empty flat list")
+    count = frequencies.size
+    for name, data, shape in (
+        ("vectors", measurement.vectors, (2, 2, len(CODES), count)),
+        ("zero vector", measurement.zero, (2, 2, count)),
+    ):
+        if data is None:
+            raise CalibrationError(f"{name}: missing")
+        array = np.asarray(data)
+        if array.shape != shape:
+            raise CalibrationError(f"{name}: shape {array.shape}, expected {shape}")
+        if not np.all(np.isfinite(array.astype(complex))):
+            raise CalibrationError(f"{name}: values are missing or not finite")
+
+    deltas = vector_deltas(measurement)
+    magnitude = np.abs(deltas)
+    if np.any(np.diff(magnitude, axis=2) <= 0):
+        v, p, c, f = np.argwhere(np.diff(magnitude, axis=2) <= 0)[0]
+        raise CalibrationError(
+            f"{'IQ'[v]} vector, polarity {p}: magnitude does not rise from code {CODES[c]} "
+            f"to code {CODES[c + 1]} at {frequencies[f] / 1e9:.3f} GHz")
+
+    for v in range(2):
+        opposite = np.degrees(np.angle(deltas[v, 1, -1] / deltas[v, 0, -1]))
+        miss = np.max(np.abs(np.abs(opposite) - 180.0))
+        if miss > POLARITY_TOLERANCE_DEG:
+            raise CalibrationError(
+                f"{'IQ'[v]} vector: its polarities are {180.0 - miss:.1f} deg apart, "
+                f"more than {POLARITY_TOLERANCE_DEG:.0f} deg from opposite")
+
+    between = np.abs(np.degrees(np.angle(deltas[1, 0, -1] / deltas[0, 0, -1])))
+    low, high = ANGLE_RANGE_DEG
+    if np.any(between < low) or np.any(between > high):
+        raise CalibrationError(
+            f"angle between the I and Q vectors is {between.min():.1f} to {between.max():.1f} deg, "
+            f"outside {low:.0f} to {high:.0f} deg")
+
+
+def vector_deltas(measurement: Measurement) -> np.ndarray:
+    """Each vector's own contribution: the measurement less the zero vector it was taken on."""
+    vectors = np.asarray(measurement.vectors, dtype=complex)
+    zero = np.asarray(measurement.zero, dtype=complex)
+    deltas = np.empty_like(vectors)
+    for p in range(2):
+        deltas[0, p] = vectors[0, p] - zero[p, 0][None, :]
+        deltas[1, p] = vectors[1, p] - zero[0, p][None, :]
+    return deltas
+
+
+def fit_codes(deltas: np.ndarray) -> np.ndarray:
+    """Contribution of each vector and polarity at every code 0..31, per frequency.
+
+    Magnitude is interpolated linearly in code through zero at code 0, and the unwrapped
+    phase linearly between measured codes, extended from the two lowest codes below code 2.
+    """
+    codes = np.arange(FULL_CODE + 1)
+    measured = np.asarray(CODES, dtype=float)
+    shape = deltas.shape
+    fitted = np.zeros((shape[0], shape[1], codes.size, shape[3]), dtype=complex)
+    for v in range(shape[0]):
+        for p in range(shape[1]):
+            for f in range(shape[3]):
+                points = deltas[v, p, :, f]
+                magnitude = np.interp(codes, np.concatenate(([0.0], measured)),
+                                      np.concatenate(([0.0], np.abs(points))))
+                phase = np.unwrap(np.angle(points))
+                slope = (phase[1] - phase[0]) / (measured[1] - measured[0])
+                fitted_phase = np.interp(codes, measured, phase)
+                low = codes < measured[0]
+                fitted_phase[low] = phase[0] + slope * (codes[low] - measured[0])
+                fitted[v, p, :, f] = magnitude * np.exp(1j * fitted_phase)
+    return fitted
+
+
+def candidates(measurement: Measurement, frequency_index: int) -> tuple[np.ndarray, np.ndarray]:
+    """Predicted output of every (i_pol, q_pol, i_code, q_code) at one frequency."""
+    fitted = fit_codes(vector_deltas(measurement))[:, :, :, frequency_index]
+    zero = np.asarray(measurement.zero, dtype=complex)[:, :, frequency_index]
+    size = FULL_CODE + 1
+    points = (zero[:, :, None, None]
+              + fitted[0][:, None, :, None]
+              + fitted[1][None, :, None, :])
+    index = np.indices((2, 2, size, size)).reshape(4, -1).T
+    return points.reshape(-1), index
+
+
+def _assign(points: np.ndarray, offset_deg: np.ndarray, radius: np.ndarray):
+    """Best candidate and its relative error for every state, over a grid of offsets and radii."""
+    angles = np.radians(offset_deg[:, None] + STEP_DEG * np.arange(STATES)[None, :])
+    targets = radius[:, None, None] * np.exp(1j * angles)[None, :, :]
+    distance = np.abs(points[None, None, None, :] - targets[..., None]) / radius[:, None, None, None]
+    best = np.argmin(distance, axis=-1)
+    error = np.take_along_axis(distance, best[..., None], axis=-1)[..., 0]
+    return best, error
+
+
+def solve(measurement: Measurement, frequency_index: int | None = None) -> Solution:
+    """Choose the sixteen states' codes and polarities for one range."""
+    check(measurement)
+    if frequency_index is None:
+        frequency_index = len(measurement.frequencies) // 2
+    points, index = candidates(measurement, frequency_index)
+
+    deltas = vector_deltas(measurement)[:, :, -1, frequency_index]
+    weaker = float(np.min(np.abs(deltas)))
+
+    # coarse grid, then a fine one around the best point
+    offsets = np.arange(0.0, STEP_DEG, 1.0)
+    radii = weaker * np.arange(0.60, 1.001, 0.02)
+    best_offset, best_radius = _grid_best(points, offsets, radii)
+    offsets = best_offset + np.arange(-1.0, 1.0001, 0.1)
+    radii = best_radius + weaker * np.arange(-0.02, 0.02001, 0.004)
+    best_offset, best_radius = _grid_best(points, offsets, radii)
+
+    chosen, error = _assign(points, np.array([best_offset]), np.array([best_radius]))
+    chosen = chosen[0, 0]
+    worst_error = float(np.max(error[0, 0]))
+    if worst_error > WORST_STATE_BOUND:
+        raise CalibrationError(
+            f"worst state misses its ideal point by {worst_error:.3f} of the radius, "
+            f"more than the bound of {WORST_STATE_BOUND}")
+    entries = []
+    for candidate in chosen:
+        i_pol, q_pol, i_code, q_code = (int(value) for value in index[candidate])
+        entries.append(Entry(i_code=i_code, i_pol=i_pol, q_code=q_code, q_pol=q_pol))
+    return Solution(entries=entries, offset_deg=float(best_offset % 360.0), radius=best_radius,
+                    worst_error=worst_error, predicted=points[chosen])
+
+
+def _grid_best(points, offsets, radii):
+    best_offset = float(offsets[0])
+    best_radius = float(radii[0])
+    best_worst = np.inf
+    for radius in radii:
+        _, error = _assign(points, offsets, np.array([radius]))
+        worst = np.max(error[0], axis=-1)
+        pick = int(np.argmin(worst))
+        if worst[pick] < best_worst:
+            best_worst = float(worst[pick])
+            best_offset = float(offsets[pick])
+            best_radius = float(radius)
+    return best_offset, best_radius
+
+
+def table_words(high: Solution, low: Solution) -> list[int]:
+    """The decoder's 32 words, addressed by {range, state}: low range first (range = 0)."""
+    return [entry.word() for entry in low.entries] + [entry.word() for entry in high.entries]
