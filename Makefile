@@ -1,10 +1,12 @@
-# tamebeam build
+# tamebeam build, calibration run and checks
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-export PDK = ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
 CELLS = lna vecgen modulator outbuf dac5 bias
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
+CONFIGS = $(wildcard signoff/*.toml)
+CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
 .PHONY: all netlists rtl run check test signoff clean
 
@@ -19,6 +21,30 @@ build/netlists/%.spice: xschem/%.sch xschem/coil.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(CURDIR)/build/netlists $< >build/netlists/$*.log 2>&1
 	@test -s $@ || { cat build/netlists/$*.log; exit 1; }
+
+rtl: build/rtl/decoder_cosim.vvp build/rtl/cosim_stimulus.txt
+
+build/rtl/decoder_cosim.vvp: rtl/decoder_cosim.sv rtl/decoder.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/cosim_stimulus.txt: bench/decoder_cosim_stimulus.py bench/decoder_stimulus.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) bench/decoder_cosim_stimulus.py $@
+
+# calibrate at the typical corner and print the table and figures
+run: all
+	signoff sim signoff/tamebeam.toml channel_cal --corner tt
+	@echo "calibration table, address {range, state}, word {q_pol, q_code, i_pol, i_code}:"
+	@$(PYTHON) -m tamebeam.table $(CAL_RUN)/table.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+check: all test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,163 @@
+"""channel_cal: calibrate the channel at 2.5 V, 1.2 V and 27 C, then judge every state at the corner."""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from channel_common import (CAL_FREQUENCIES, NOMINAL, BenchError, alter_code, circuit, corner,  # noqa: E402
+                            read_complex, report, run_ngspice, spiceinit)
+from tamebeam import cal, measure  # noqa: E402
+
+JUDGE_POINTS = 11
+JUDGE_START, JUDGE_STOP = 24.0e9, 24.25e9
+GAIN_INDEX = 4  # 24.1 GHz on the judging sweep
+RANGES = (0, 1)
+
+
+def nominal_check(lines: list[str], level: float) -> None:
+    """Supply currents at nominal with every bit set: the same in both runs if the mismatch draw is."""
+    lines += alter_code(31, 0, 31, 0, 1, level)
+    lines += ["op", "let check_icc = -1000*i(vcc)", "let check_idd = -1000*i(vdd)",
+              'echo "check_icc_ma = $&check_icc"', 'echo "check_idd_ma = $&check_idd"', "destroy all"]
+
+
+def set_conditions(lines: list[str], conditions: dict) -> None:
+    lines += [f"alter vcc dc={conditions['vdd']}", f"alter vdd dc={conditions['vdd_lv']}",
+              f"option temp={conditions['temp']}"]
+
+
+def calibration_deck(here: dict, folder: Path) -> Path:
+    level = NOMINAL["vdd_lv"]
+    lines = [".control", "set appendwrite", "set wr_singlescale"]
+    set_conditions(lines, NOMINAL)
+    nominal_check(lines, level)
+    for high in RANGES:
+        for vector in range(2):
+            for polarity in range(2):
+                for code in cal.CODES:
+                    codes = (code, polarity, 0, 0) if vector == 0 else (0, 0, code, polarity)
+                    lines += alter_code(*codes, high, level)
+                    lines += _ac("cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
+        for i_pol in range(2):
+            for q_pol in range(2):
+                lines += alter_code(0, i_pol, 0, q_pol, high, level)
+                lines += _ac("cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
+    lines += [".endc", ".end"]
+    deck = folder / "calibrate.sp"
+    deck.write_text("channel_cal: calibration at nominal supply and 27 C\n" + circuit(here) + "\n".join(lines) + "\n")
+    return deck
+
+
+def _ac(datafile: str, points: int, start: float, stop: float) -> list[str]:
+    return [f"ac lin {points} {start:.6g} {stop:.6g}", "let vo = v(outp) - v(outn)",
+            f"wrdata {datafile} vo", "destroy all"]
+
+
+def measurements(values: np.ndarray) -> dict[int, cal.Measurement]:
+    per_range = 2 * 2 * len(cal.CODES) + 4
+    result = {}
+    for block, high in enumerate(RANGES):
+        chunk = values[block * per_range:(block + 1) * per_range]
+        vectors = chunk[:2 * 2 * len(cal.CODES)].reshape(2, 2, len(cal.CODES), len(CAL_FREQUENCIES))
+        zero = chunk[2 * 2 * len(cal.CODES):].reshape(2, 2, len(CAL_FREQUENCIES))
+        result[high] = cal.Measurement(frequencies=np.array(CAL_FREQUENCIES), vectors=vectors, zero=zero)
+    return result
+
+
+def judging_deck(here: dict, folder: Path, tables: dict[int, cal.Solution]) -> Path:
+    conditions = {"vdd": here["vdd"], "vdd_lv": here["vdd_lv"], "temp": here["temp"]}
+    lines = [".control", "set appendwrite", "set wr_singlescale"]
+    set_conditions(lines, NOMINAL)
+    nominal_check(lines, NOMINAL["vdd_lv"])
+    set_conditions(lines, conditions)
+    level = conditions["vdd_lv"]
+    for high in RANGES:
+        for entry in tables[high].entries:
+            lines += alter_code(entry.i_code, entry.i_pol, entry.q_code, entry.q_pol, high, level)
+            lines += _ac("judge.dat", JUDGE_POINTS, JUDGE_START, JUDGE_STOP)
+    for entry in tables[1].entries:
+        lines += alter_code(entry.i_code, entry.i_pol, entry.q_code, entry.q_pol, 1, level)
+        lines += ["noise v(outp,outn) vrf lin 1 24.1g 24.1g", "wrdata noise.dat inoise_spectrum", "destroy all"]
+    lines += [".endc", ".end"]
+    deck = folder / "judge.sp"
+    deck.write_text("channel_cal: every state at the corner\n" + circuit(here) + "\n".join(lines) + "\n")
+    return deck
+
+
+def checks(output: str) -> tuple[float, float]:
+    values = {}
+    for line in output.splitlines():
+        if line.startswith("check_"):
+            name, _, value = line.partition("=")
+            values[name.strip()] = float(value)
+    if set(values) != {"check_icc_ma", "check_idd_ma"}:
+        raise BenchError("the nominal supply currents were not printed")
+    return values["check_icc_ma"], values["check_idd_ma"]
+
+
+def calibrate(here: dict, folder: Path) -> tuple[dict[int, cal.Solution], tuple[float, float]]:
+    """Run the production procedure at nominal conditions and return both ranges' tables."""
+    (folder / "cal.dat").unlink(missing_ok=True)
+    output = run_ngspice(calibration_deck(here, folder), folder / "calibrate.log")
+    values = read_complex(folder / "cal.dat", len(CAL_FREQUENCIES), 2 * (2 * 2 * len(cal.CODES) + 4))
+    tables = {high: cal.solve(measurement) for high, measurement in measurements(values).items()}
+    words = cal.table_words(high=tables[1], low=tables[0])
+    (folder / "table.txt").write_text("".join(f"{word:03x}\n" for word in words))
+    return tables, checks(output)
+
+
+def main() -> int:
+    here = corner()
+    folder = here["dir"]
+    spiceinit(folder)
+    tables, reference = calibrate(here, folder)
+    print(f"calibrated at {NOMINAL['vdd']} V, {NOMINAL['vdd_lv']} V and {NOMINAL['temp']} C")
+    report("cal_check_icc_ma", reference[0])
+
+    for path in ("judge.dat", "noise.dat"):
+        (folder / path).unlink(missing_ok=True)
+    output = run_ngspice(judging_deck(here, folder, tables), folder / "judge.log")
+    again = checks(output)
+    if not np.allclose(again, reference, rtol=1e-6):
+        raise BenchError(f"the two runs disagree at nominal ({again} against {reference}): "
+                         "they did not see the same mismatch draw")
+    print(f"judged at {here['vdd']} V, {here['vdd_lv']} V and {here['temp']} C")
+    report("judge_check_icc_ma", again[0])
+
+    judged = read_complex(folder / "judge.dat", JUDGE_POINTS, 2 * 16)
+    phase_rms, gain_rms, mean_gain = [], [], {}
+    for block, high in enumerate(RANGES):
+        states = judged[block * 16:(block + 1) * 16]
+        for point in range(JUDGE_POINTS):
+            phase, gain = measure.state_errors(states[:, point])
+            phase_rms.append(phase)
+            gain_rms.append(gain)
+        mean_gain[high] = measure.mean_gain_db(states[:, GAIN_INDEX])
+
+    noise = np.loadtxt(folder / "noise.dat", ndmin=2)
+    if noise.shape != (16, 2):
+        raise BenchError(f"noise.dat: shape {noise.shape}, expected 16 rows of 2")
+    noise_figures = [measure.noise_figure_db(value, here["temp"]) for value in noise[:, 1]]
+
+    report("gain_high_db", mean_gain[1])
+    report("gain_low_db", mean_gain[0])
+    report("range_step_db", mean_gain[1] - mean_gain[0])
+    report("nf_db", measure.worst(noise_figures, "noise figure"))
+    report("phase_rms_deg", measure.worst(phase_rms, "phase error"))
+    report("gain_rms_db", measure.worst(gain_rms, "gain error"))
+    report("cal_worst_state", max(tables[0].worst_error, tables[1].worst_error))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, cal.CalibrationError, measure.MeasurementError) as error:
+        print(f"channel_cal failed: {error}", file=sys.stderr)
+        sys.exit(1)

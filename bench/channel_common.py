@@ -1,0 +1,130 @@
+"""Shared pieces of the channel's command benches: the circuit around the channel and ngspice runs."""
+
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+BITS = ["i0", "i1", "i2", "i3", "i4", "ipol", "q0", "q1", "q2", "q3", "q4", "qpol"]
+CAL_FREQUENCIES = (24.0e9, 24.125e9, 24.25e9)
+NOMINAL = {"vdd": 2.5, "vdd_lv": 1.2, "temp": 27.0}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner() -> dict:
+    """The corner that signoff runs this command at."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vdd_lv": float(os.environ["SIGNOFF_VDD_LV"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"run through signoff: {missing} is not set") from None
+
+
+def spiceinit(folder: Path) -> None:
+    """One thread and the kit's compiled models for ngspice runs in this folder."""
+    osdi = KIT / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def circuit(here: dict, bits: str = "dc", rf: str = "ac") -> str:
+    """The channel with its bench around it: supplies, references, source, pad and next-stage loads.
+
+    bits="dc" drives RANGE and the DAC bits from DC sources that the control block alters;
+    bits="logic" leaves them to the caller (the decoder through standard-cell buffers).
+    """
+    text = [
+        f".include {here['header']}",
+        f".include {here['netlist']}",
+        f".include {ROOT / 'spice' / 'tamebeam_channel.spice'}",
+        f".include {ROOT / 'bench' / 'lib' / 'next_stage.spice'}",
+        f".include {ROOT / 'bench' / 'lib' / 'references.spice'}",
+        "",
+        "* supplies",
+        "vcc vcc 0 {vdd}",
+        "vdd vdd 0 {vdd_lv}",
+        "xref ibias iref vcc vdd 0 bench_references",
+        "",
+        "* 50 Ohm source and pad",
+    ]
+    if rf == "ac":
+        text.append("vrf emf 0 dc 0 ac 2")
+    else:
+        text.append(rf)
+    text += [
+        "rsrc emf rfin 50",
+        "xpad rfin 0 cparasitic c=40f",
+        "",
+        "* channel and its next stage",
+        "xdut rfin outp outn range " + " ".join(BITS) + " ibias iref vcc vdd 0 tamebeam_channel",
+        "xnext_p outp vcc 0 next_stage",
+        "xnext_n outn vcc 0 next_stage",
+    ]
+    if bits == "dc":
+        text += ["", "* range and DAC bits", "vrange range 0 dc 0"]
+        text += [f"v{bit} {bit} 0 dc 0" for bit in BITS]
+    return "\n".join(text) + "\n"
+
+
+def alter_code(i_code: int, i_pol: int, q_code: int, q_pol: int, high: int, level: float) -> list[str]:
+    """Control lines that set the range and both DACs' codes and polarities."""
+    values = {"range": high, "ipol": i_pol, "qpol": q_pol}
+    for bit in range(5):
+        values[f"i{bit}"] = (i_code >> bit) & 1
+        values[f"q{bit}"] = (q_code >> bit) & 1
+    return [f"alter v{name} dc={level if value else 0}" for name, value in values.items()]
+
+
+def run_ngspice(deck: Path, log: Path, timeout: float = 600) -> str:
+    """Run one deck in batch mode; any ngspice error is a failed bench."""
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name}: ngspice ran past {timeout:.0f} s") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    lowered = output.lower()
+    for word in ("error", "singular matrix", "timestep too small", "aborted", "no convergence"):
+        if word in lowered:
+            line = next(line for line in output.splitlines() if word in line.lower())
+            raise BenchError(f"{deck.name}: ngspice reported '{line.strip()}' (see {log})")
+    if result.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited {result.returncode} (see {log})")
+    return output
+
+
+def read_complex(path: Path, rows_per_block: int, blocks: int) -> np.ndarray:
+    """Read wrdata rows (x, real, imag) appended block after block."""
+    if not path.exists():
+        raise BenchError(f"{path.name}: ngspice wrote no data")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (rows_per_block * blocks, 3):
+        raise BenchError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns, "
+                         f"expected {rows_per_block * blocks} of 3")
+    values = data[:, 1] + 1j * data[:, 2]
+    return values.reshape(blocks, rows_per_block)
+
+
+def report(name: str, value: float) -> None:
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()

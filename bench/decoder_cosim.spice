@@ -1,0 +1,57 @@
+tamebeam channel: decoder in d_cosim through all 32 entries, RF off
+.include spice/tamebeam_channel.spice
+.include bench/lib/next_stage.spice
+.include bench/lib/references.spice
+
+* supplies
+vcc vcc 0 {vdd}
+vdd vdd 0 {vdd_lv}
+xref ibias iref vcc vdd 0 bench_references
+
+* quiet 50 Ohm source and pad
+vrf emf 0 dc 0
+rsrc emf rfin 50
+xpad rfin 0 cparasitic c=40f
+
+xdut rfin outp outn range i0 i1 i2 i3 i4 ipol q0 q1 q2 q3 q4 qpol ibias iref vcc vdd 0 tamebeam_channel
+xnext_p outp vcc 0 next_stage
+xnext_n outn vcc 0 next_stage
+
+* decoder; both vectors list the most significant bit first, as the Icarus bridge maps them
+astimulus [ din24 din23 din22 din21 din20 din19 din18 din17 din16 din15 din14 din13 din12
++ din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 ] stimulus
+.model stimulus d_source(input_file="$ROOT/build/rtl/cosim_stimulus.txt")
+adecoder [ din24 din23 din22 din21 din20 din19 din18 din17 din16 din15 din14 din13 din12
++ din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 ]
++ [ dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ] null decoder
+.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/decoder_cosim.vvp"]
+abridge [ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 ]
++ [ drive_range drive_i0 drive_i1 drive_i2 drive_i3 drive_i4 drive_ipol
++ drive_q0 drive_q1 drive_q2 drive_q3 drive_q4 drive_qpol ] bridge
+.model bridge dac_bridge(out_low=0 out_high={vdd_lv} t_rise=100p t_fall=100p)
+
+* standard-cell buffers onto the control pins
+xbuffer_range range drive_range vdd 0 sg13g2_buf_1
+xbuffer_i0 i0 drive_i0 vdd 0 sg13g2_buf_1
+xbuffer_i1 i1 drive_i1 vdd 0 sg13g2_buf_1
+xbuffer_i2 i2 drive_i2 vdd 0 sg13g2_buf_1
+xbuffer_i3 i3 drive_i3 vdd 0 sg13g2_buf_1
+xbuffer_i4 i4 drive_i4 vdd 0 sg13g2_buf_1
+xbuffer_ipol ipol drive_ipol vdd 0 sg13g2_buf_1
+xbuffer_q0 q0 drive_q0 vdd 0 sg13g2_buf_1
+xbuffer_q1 q1 drive_q1 vdd 0 sg13g2_buf_1
+xbuffer_q2 q2 drive_q2 vdd 0 sg13g2_buf_1
+xbuffer_q3 q3 drive_q3 vdd 0 sg13g2_buf_1
+xbuffer_q4 q4 drive_q4 vdd 0 sg13g2_buf_1
+xbuffer_qpol qpol drive_qpol vdd 0 sg13g2_buf_1
+
+* Both tails run through the modulator's shared loads, so their mean drop stands for the sum of
+* the two tail currents. The table steps both codes together to make every step a large one.
+.control
+save v(vcc) v(xdut.mod_p) v(xdut.mod_n)
+tran 0.1n 1.7u 0 0.5n
+let drop = v(vcc) - (v(xdut.mod_p) + v(xdut.mod_n))/2
+set wr_singlescale
+wrdata settle.dat drop
+.endc
+.end

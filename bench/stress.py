@@ -1,0 +1,138 @@
+"""stress: power-up with the references late, codes 0/0 and 31/31, then large tones in both ranges.
+
+Every HBT's collector-emitter voltage and every low-voltage MOS terminal pair is watched over
+the whole run."""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from channel_common import BITS, ROOT, BenchError, circuit, corner, report, run_ngspice, spiceinit  # noqa: E402
+from netlist_devices import channel_devices, pair  # noqa: E402
+
+FREQUENCY = 24.1e9
+NS = 1e-9
+RAMP = 20 * NS
+REFERENCES_ON, REFERENCES_RAMP = 40 * NS, 20 * NS
+FULL_CODE_AT = 100 * NS
+LOW_RANGE_AT = 140 * NS
+LOW_TONE = (150 * NS, 156 * NS, -15.0)
+HIGH_RANGE_AT = 160 * NS
+HIGH_TONE = (170 * NS, 176 * NS, -30.0)
+STOP = 178 * NS
+OPERATING = [(90 * NS, 100 * NS), (130 * NS, 140 * NS), (151 * NS, 156 * NS), (171 * NS, 176 * NS)]
+
+
+def peak_emf(dbm: float) -> float:
+    """EMF of a 50 Ohm source whose available power is dbm: twice the incident wave."""
+    return 2.0 * np.sqrt(2.0 * 50.0 * 10 ** (dbm / 10) * 1e-3)
+
+
+def tone() -> str:
+    step = 1.0 / FREQUENCY / 24
+    points = [(0.0, 0.0)]
+    for begin, end, dbm in (LOW_TONE, HIGH_TONE):
+        time = np.arange(begin, end, step)
+        envelope = np.clip((time - begin) / 0.3e-9, 0, 1) * np.clip((end - time) / 0.3e-9, 0, 1)
+        points += list(zip(time, peak_emf(dbm) * envelope * np.sin(2 * np.pi * FREQUENCY * time)))
+        points.append((end + step, 0.0))
+    return "vrf emf 0 pwl(\n" + "\n".join(f"+ {t:.6e} {v:.6e}" for t, v in points) + " )"
+
+
+def step_source(name: str, node: str, changes: list[tuple[float, float]]) -> str:
+    points = [(0.0, changes[0][1])]
+    for time, value in changes[1:]:
+        points += [(time, points[-1][1]), (time + 0.2 * NS, value)]
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
+
+
+def main() -> int:
+    here = corner()
+    folder = here["dir"]
+    spiceinit(folder)
+    vdd, level = here["vdd"], here["vdd_lv"]
+
+    body = circuit(here, bits="logic", rf=tone())
+    body = body.replace("vcc vcc 0 {vdd}", f"vcc vcc 0 pwl(0 0 {RAMP:.4e} {vdd})")
+    body = body.replace("vdd vdd 0 {vdd_lv}", f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {level})")
+    body = body.replace("xref ibias iref vcc vdd 0 bench_references",
+                        "xref ibias iref vcc vdd 0 enable bench_references_gated\n"
+                        f"venable enable 0 pwl(0 0 {REFERENCES_ON:.4e} 0 "
+                        f"{REFERENCES_ON + REFERENCES_RAMP:.4e} 1)")
+    if "bench_references_gated" not in body:
+        raise BenchError("the bench's supply lines were not found to sequence")
+
+    sources = [step_source("vrange", "range", [(0, level), (LOW_RANGE_AT, 0), (HIGH_RANGE_AT, level)])]
+    for bit in BITS:
+        if bit.endswith("pol"):
+            sources.append(f"v{bit} {bit} 0 dc 0")
+        else:
+            sources.append(step_source(f"v{bit}", bit, [(0, 0), (FULL_CODE_AT, level)]))
+
+    top = ["rfin", "outp", "outn", "range"] + BITS + ["ibias", "iref", "vcc", "vdd", "0"]
+    devices = channel_devices(here["netlist"], ROOT / "spice" / "tamebeam_channel.spice", top)
+    hbts = [(path, nodes) for kind, path, nodes in devices if kind == "hbt"]
+    mos = [(path, nodes) for kind, path, nodes in devices if kind == "lv"]
+    if not hbts:
+        raise BenchError("no HBT was found in the channel")
+
+    control = [".control", f"tran 1p {STOP:.4e} 0 0.2n"]
+    for index, (path, (collector, _base, emitter)) in enumerate(hbts):
+        vce = pair(collector, emitter)
+        control += [f"let vce = {vce}", "let top = vecmax(vce)", f'echo "hbt_max {index} $&top"']
+        for window, (start, stop) in enumerate(OPERATING):
+            control.append(f"meas tran low{index}_{window} min vce from={start:.4e} to={stop:.4e}")
+            control.append(f'echo "hbt_min {index} $&low{index}_{window}"')
+    for index, (path, nodes) in enumerate(mos):
+        for first in range(4):
+            for second in range(first + 1, 4):
+                control += [f"let span = abs({pair(nodes[first], nodes[second])})", "let top = vecmax(span)",
+                            f'echo "lv_max {index} $&top"']
+    control += [".endc", ".end"]
+
+    deck = folder / "stress.sp"
+    deck.write_text("stress: power-up, codes and tones on the transistor channel\n" + body
+                    + "\n".join(sources) + "\n" + "\n".join(control) + "\n")
+    output = run_ngspice(deck, folder / "stress.log", timeout=900)
+
+    results = {"hbt_max": {}, "hbt_min": {}, "lv_max": {}}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in results:
+            index, value = int(words[1]), float(words[2])
+            table = results[words[0]]
+            if words[0] == "hbt_min":
+                table[index] = min(table.get(index, np.inf), value)
+            else:
+                table[index] = max(table.get(index, -np.inf), value)
+    if len(results["hbt_max"]) != len(hbts) or len(results["hbt_min"]) != len(hbts):
+        raise BenchError("not every HBT's VCE was printed")
+    if len(results["lv_max"]) != len(mos):
+        raise BenchError("not every low-voltage MOS was printed")
+
+    worst_hbt = max(results["hbt_max"], key=results["hbt_max"].get)
+    least_hbt = min(results["hbt_min"], key=results["hbt_min"].get)
+    print(f"largest VCE in {hbts[worst_hbt][0]}, least in operation in {hbts[least_hbt][0]}")
+    report("vce_max_v", results["hbt_max"][worst_hbt])
+    report("vce_min_v", results["hbt_min"][least_hbt])
+    if mos:
+        worst_mos = max(results["lv_max"], key=results["lv_max"].get)
+        print(f"largest low-voltage MOS voltage in {mos[worst_mos][0]}")
+        report("lv_max_v", results["lv_max"][worst_mos])
+    else:
+        raise BenchError("no low-voltage MOS was found in the channel")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as error:
+        print(f"stress failed: {error}", file=sys.stderr)
+        sys.exit(1)
