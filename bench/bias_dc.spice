@@ -65,6 +65,17 @@ vunit unit_coll 0 1.2
 xunit unit_coll vbn unit_emitter 0 npn13G2 Nx=1
 xru unit_emitter 0 0 rppd w=1e-6 l=3.6e-6 b=0 m=1
 
+* power-up copy on its own supply source: both references at zero current,
+* so only their 1 MOhm and 0.5 pF remain, with the same mirror load
+vcc_off vcc_off 0 {vdd}
+rbias_off vcc_off ibias_off 1meg
+cbias_off vcc_off ibias_off 0.5p
+rref_off vdd iref_off 1meg
+cref_off vdd iref_off 0.5p
+xb_off ibias_off iref_off vbn_off vgdac_off vcc_off vdd 0 bias
+vload_off coll_off 0 1.2
+xload_off vbn_off coll_off 0 mirror_load
+
 * die temperature in kelvin as a node, for the PTAT target
 bkelvin kelvin 0 v=temper+273.15
 rkelvin kelvin 0 1meg
@@ -90,5 +101,15 @@ echo "ivdd_ua = $&i_vdd"
 echo "vce_qd_v = $&vce_qd"
 echo "vce_qr_v = $&vce_qr"
 echo "vce_qf_v = $&vce_qf"
+
+* power-up copy
+let vce_qd_off = v(ibias_off) - v(xb_off.ref_collector)
+let vce_qr_off = v(xb_off.ref_collector) - v(xb_off.ref_emitter)
+let vce_qf_off = v(xb_off.follower_collector) - v(vbn_off)
+echo "vbn_v_refs_off = $&v(vbn_off)"
+echo "vgdac_v_refs_off = $&v(vgdac_off)"
+echo "vce_qd_v_refs_off = $&vce_qd_off"
+echo "vce_qr_v_refs_off = $&vce_qr_off"
+echo "vce_qf_v_refs_off = $&vce_qf_off"
 .endc
 .end

@@ -82,6 +82,5 @@ let phase_margin = 180 + phase_at_unity
 let unity_mhz = unity_hz / 1e6
 echo "phase_margin_deg = $&phase_margin"
 echo "unity_gain_mhz = $&unity_mhz"
-echo "loop_gain_dc_db = $&dc_gain_db"
 .endc
 .end

@@ -138,7 +138,6 @@ let off_all[17] = v(xoff.vqn_mirror) - v(xoff.vqn_mirror_emitter)
 let off_top = vecmax(off_all)
 echo "vce_max_norefs_v = $&off_top"
 
-
 * vectors at 24.1 GHz, angle is phase(VI) less phase(VQ), so VQ lags
 ac lin 41 12.05e9 28.05e9
 let vector_i = v(vip,vin)/v(in)

@@ -34,37 +34,41 @@ C {lab_pin.sym} 200 -230 0 0 {name=l11 lab=VBN}
 C {lab_pin.sym} 200 -170 0 0 {name=l12 lab=ref_base}
 T {loop break point for bias_loop} 240 -240 0 0 0.2 0.2 {}
 T {beta helper} 380 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RC w=1e-6 l=9.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RC w=1e-6 l=10.23e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -630 0 0 {name=l13 lab=VCC}
 C {lab_pin.sym} 400 -570 0 0 {name=l14 lab=follower_collector}
+C {sg13g2_pr/rppd.sym} 600 -600 0 0 {name=RB w=1e-6 l=112.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -630 0 0 {name=l15 lab=follower_collector}
+C {lab_pin.sym} 600 -570 0 0 {name=l16 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 400 -400 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 -430 0 0 {name=l15 lab=follower_collector}
-C {lab_pin.sym} 380 -400 0 0 {name=l16 lab=IBIAS}
-C {lab_pin.sym} 420 -370 0 0 {name=l17 lab=VBN}
-C {lab_pin.sym} 420 -400 0 0 {name=l18 lab=GND}
+C {lab_pin.sym} 420 -430 0 0 {name=l17 lab=follower_collector}
+C {lab_pin.sym} 380 -400 0 0 {name=l18 lab=IBIAS}
+C {lab_pin.sym} 420 -370 0 0 {name=l19 lab=VBN}
+C {lab_pin.sym} 420 -400 0 0 {name=l20 lab=GND}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RS w=1e-6 l=38e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -230 0 0 {name=l19 lab=VBN}
-C {lab_pin.sym} 400 -170 0 0 {name=l20 lab=GND}
+C {lab_pin.sym} 400 -230 0 0 {name=l21 lab=VBN}
+C {lab_pin.sym} 400 -170 0 0 {name=l22 lab=GND}
 T {standing current 0.1 mA} 440 -170 0 0 0.2 0.2 {}
-T {RC holds QF under 1.5 V VCE} 440 -630 0 0 0.2 0.2 {}
+T {RC and RB divide VCC so QF stays within} 440 -680 0 0 0.2 0.2 {}
+T {0.6 to 1.5 V VCE, also while IBIAS is off} 440 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -430 0 0 {name=l21 lab=IBIAS}
-C {lab_pin.sym} 600 -370 0 0 {name=l22 lab=GND}
+C {lab_pin.sym} 600 -430 0 0 {name=l23 lab=IBIAS}
+C {lab_pin.sym} 600 -370 0 0 {name=l24 lab=GND}
 T {dominant pole} 640 -430 0 0 0.2 0.2 {}
 T {DAC gate reference} 780 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -600 0 0 {name=RG w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -630 0 0 {name=l23 lab=IREF}
-C {lab_pin.sym} 800 -570 0 0 {name=l24 lab=VGDAC}
+C {lab_pin.sym} 800 -630 0 0 {name=l25 lab=IREF}
+C {lab_pin.sym} 800 -570 0 0 {name=l26 lab=VGDAC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MR l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 0 {name=l25 lab=IREF}
-C {lab_pin.sym} 780 -400 0 0 {name=l26 lab=VGDAC}
-C {lab_pin.sym} 820 -370 0 0 {name=l27 lab=GND}
-C {lab_pin.sym} 820 -400 0 0 {name=l28 lab=GND}
+C {lab_pin.sym} 820 -430 0 0 {name=l27 lab=IREF}
+C {lab_pin.sym} 780 -400 0 0 {name=l28 lab=VGDAC}
+C {lab_pin.sym} 820 -370 0 0 {name=l29 lab=GND}
+C {lab_pin.sym} 820 -400 0 0 {name=l30 lab=GND}
 T {8 of the 25 unit fingers, LSB = 25/8 IREF} 840 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=CG1 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -430 0 0 {name=l29 lab=VGDAC}
-C {lab_pin.sym} 1000 -370 0 0 {name=l30 lab=GND}
+C {lab_pin.sym} 1000 -430 0 0 {name=l31 lab=VGDAC}
+C {lab_pin.sym} 1000 -370 0 0 {name=l32 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=CG2 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -230 0 0 {name=l31 lab=VGDAC}
-C {lab_pin.sym} 1000 -170 0 0 {name=l32 lab=GND}
+C {lab_pin.sym} 1000 -230 0 0 {name=l33 lab=VGDAC}
+C {lab_pin.sym} 1000 -170 0 0 {name=l34 lab=GND}
 T {VGDAC decoupling, 21 pF} 1040 -430 0 0 0.2 0.2 {}

@@ -63,7 +63,7 @@ C {lab_pin.sym} -120 930 0 0 {name=p47 lab=split}
 C {sg13g2_pr/rppd.sym} 160 900 0 0 {name=RI2 w=5e-07 l=7.423e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 870 0 0 {name=p48 lab=base_bias}
 C {lab_pin.sym} 160 930 0 0 {name=p49 lab=reference_base}
-C {sg13g2_pr/cap_cmim.sym} 440 900 0 0 {name=CI1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 900 0 0 {name=CI1 model=cap_cmim w=17.32e-6 l=17.32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 440 870 0 0 {name=p50 lab=reference_base}
 C {lab_pin.sym} 440 930 0 0 {name=p51 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 720 900 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
