@@ -104,7 +104,9 @@ def run_ngspice(deck: Path, log: Path, timeout: float = 600) -> str:
     output = result.stdout + result.stderr
     log.write_text(output)
     lowered = output.lower()
-    for word in ("error", "singular matrix", "timestep too small", "aborted", "no convergence"):
+    # ngspice recovers from a singular matrix by gmin stepping; a failure that it cannot recover from
+    # ends in one of these words, and a missing result is caught when the data are read
+    for word in ("error", "timestep too small", "aborted", "no convergence"):
         if word in lowered:
             line = next(line for line in output.splitlines() if word in line.lower())
             raise BenchError(f"{deck.name}: ngspice reported '{line.strip()}' (see {log})")

@@ -5,6 +5,7 @@ the whole run."""
 
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -19,14 +20,15 @@ from netlist_devices import channel_devices, pair  # noqa: E402
 FREQUENCY = 24.1e9
 NS = 1e-9
 RAMP = 20 * NS
+# the beta-helper takes about 200 ns to bring VBN up from the references
 REFERENCES_ON, REFERENCES_RAMP = 40 * NS, 20 * NS
-FULL_CODE_AT = 100 * NS
-LOW_RANGE_AT = 140 * NS
-LOW_TONE = (150 * NS, 156 * NS, -15.0)
-HIGH_RANGE_AT = 160 * NS
-HIGH_TONE = (170 * NS, 176 * NS, -30.0)
-STOP = 178 * NS
-OPERATING = [(90 * NS, 100 * NS), (130 * NS, 140 * NS), (151 * NS, 156 * NS), (171 * NS, 176 * NS)]
+FULL_CODE_AT = 600 * NS
+LOW_RANGE_AT = 700 * NS
+LOW_TONE = (720 * NS, 724 * NS, -15.0)
+HIGH_RANGE_AT = 760 * NS
+HIGH_TONE = (780 * NS, 784 * NS, -30.0)
+STOP = 786 * NS
+OPERATING = [(550 * NS, 600 * NS), (680 * NS, 700 * NS), (721 * NS, 724 * NS), (781 * NS, 784 * NS)]
 
 
 def peak_emf(dbm: float) -> float:
@@ -82,18 +84,17 @@ def main() -> int:
     if not hbts:
         raise BenchError("no HBT was found in the channel")
 
-    control = [".control", f"tran 1p {STOP:.4e} 0 0.2n"]
+    control = [".control", f"tran 1p {STOP:.4e} 0 0.5n"]
     for index, (path, (collector, _base, emitter)) in enumerate(hbts):
         vce = pair(collector, emitter)
-        control += [f"let vce = {vce}", "let top = vecmax(vce)", f'echo "hbt_max {index} $&top"']
+        control += [f"let vce = {vce}", f"meas tran hbt_max_{index} max vce"]
         for window, (start, stop) in enumerate(OPERATING):
-            control.append(f"meas tran low{index}_{window} min vce from={start:.4e} to={stop:.4e}")
-            control.append(f'echo "hbt_min {index} $&low{index}_{window}"')
+            control.append(f"meas tran hbt_min_{index}_{window} min vce from={start:.4e} to={stop:.4e}")
     for index, (path, nodes) in enumerate(mos):
-        for first in range(4):
-            for second in range(first + 1, 4):
-                control += [f"let span = abs({pair(nodes[first], nodes[second])})", "let top = vecmax(span)",
-                            f'echo "lv_max {index} $&top"']
+        pairs = [(first, second) for first in range(4) for second in range(first + 1, 4)]
+        for number, (first, second) in enumerate(pairs):
+            control += [f"let span = abs({pair(nodes[first], nodes[second])})",
+                        f"meas tran lv_max_{index}_{number} max span"]
     control += [".endc", ".end"]
 
     deck = folder / "stress.sp"
@@ -101,32 +102,42 @@ def main() -> int:
                     + "\n".join(sources) + "\n" + "\n".join(control) + "\n")
     output = run_ngspice(deck, folder / "stress.log", timeout=900)
 
+    # measure lines read "name = value at= time"
     results = {"hbt_max": {}, "hbt_min": {}, "lv_max": {}}
+    pattern = re.compile(r"^(hbt_max|hbt_min|lv_max)_(\d+)\S*\s*=\s*(\S+)\s+at=\s*(\S+)")
     for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] in results:
-            index, value = int(words[1]), float(words[2])
-            table = results[words[0]]
-            if words[0] == "hbt_min":
-                table[index] = min(table.get(index, np.inf), value)
-            else:
-                table[index] = max(table.get(index, -np.inf), value)
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        kind, index, value, time = match.group(1), int(match.group(2)), float(match.group(3)), float(match.group(4))
+        table = results[kind]
+        earlier = table.get(index)
+        if earlier is None or (value < earlier[0] if kind == "hbt_min" else value > earlier[0]):
+            table[index] = (value, time)
     if len(results["hbt_max"]) != len(hbts) or len(results["hbt_min"]) != len(hbts):
-        raise BenchError("not every HBT's VCE was printed")
+        raise BenchError("not every HBT's VCE was measured")
     if len(results["lv_max"]) != len(mos):
-        raise BenchError("not every low-voltage MOS was printed")
+        raise BenchError("not every low-voltage MOS was measured")
 
-    worst_hbt = max(results["hbt_max"], key=results["hbt_max"].get)
-    least_hbt = min(results["hbt_min"], key=results["hbt_min"].get)
-    print(f"largest VCE in {hbts[worst_hbt][0]}, least in operation in {hbts[least_hbt][0]}")
-    report("vce_max_v", results["hbt_max"][worst_hbt])
-    report("vce_min_v", results["hbt_min"][least_hbt])
-    if mos:
-        worst_mos = max(results["lv_max"], key=results["lv_max"].get)
-        print(f"largest low-voltage MOS voltage in {mos[worst_mos][0]}")
-        report("lv_max_v", results["lv_max"][worst_mos])
-    else:
+    if not mos:
         raise BenchError("no low-voltage MOS was found in the channel")
+    worst_hbt = max(results["hbt_max"], key=lambda index: results["hbt_max"][index][0])
+    least_hbt = min(results["hbt_min"], key=lambda index: results["hbt_min"][index][0])
+    worst_mos = max(results["lv_max"], key=lambda index: results["lv_max"][index][0])
+    for label, device, (value, time) in (
+            ("largest VCE", hbts[worst_hbt][0], results["hbt_max"][worst_hbt]),
+            ("least VCE in operation", hbts[least_hbt][0], results["hbt_min"][least_hbt]),
+            ("largest low-voltage MOS voltage", mos[worst_mos][0], results["lv_max"][worst_mos])):
+        print(f"{label}: {value:.4f} V at {time * 1e9:.1f} ns in {device}")
+    over = sorted((value, time, hbts[index][0]) for index, (value, time) in results["hbt_max"].items() if value > 1.5)
+    for value, time, device in over[::-1][:10]:
+        print(f"over 1.5 V: {device} {value:.3f} V at {time * 1e9:.1f} ns")
+    under = sorted((value, time, hbts[index][0]) for index, (value, time) in results["hbt_min"].items() if value < 0.6)
+    for value, time, device in under[:10]:
+        print(f"under 0.6 V in operation: {device} {value:.3f} V at {time * 1e9:.1f} ns")
+    report("vce_max_v", results["hbt_max"][worst_hbt][0])
+    report("vce_min_v", results["hbt_min"][least_hbt][0])
+    report("lv_max_v", results["lv_max"][worst_mos][0])
     return 0
 
 
