@@ -87,7 +87,8 @@ def main() -> int:
     control = [".control", f"tran 1p {STOP:.4e} 0 0.5n"]
     for index, (path, (collector, _base, emitter)) in enumerate(hbts):
         vce = pair(collector, emitter)
-        control += [f"let vce = {vce}", f"meas tran hbt_max_{index} max vce"]
+        control += [f"let vce = {vce}", f"meas tran hbt_max_{index} max vce",
+                    f"meas tran hbt_early_{index} max vce to={REFERENCES_ON:.4e}"]
         for window, (start, stop) in enumerate(OPERATING):
             control.append(f"meas tran hbt_min_{index}_{window} min vce from={start:.4e} to={stop:.4e}")
     for index, (path, nodes) in enumerate(mos):
@@ -103,8 +104,8 @@ def main() -> int:
     output = run_ngspice(deck, folder / "stress.log", timeout=900)
 
     # measure lines read "name = value at= time"
-    results = {"hbt_max": {}, "hbt_min": {}, "lv_max": {}}
-    pattern = re.compile(r"^(hbt_max|hbt_min|lv_max)_(\d+)\S*\s*=\s*(\S+)\s+at=\s*(\S+)")
+    results = {"hbt_max": {}, "hbt_early": {}, "hbt_min": {}, "lv_max": {}}
+    pattern = re.compile(r"^(hbt_max|hbt_early|hbt_min|lv_max)_(\d+)\S*\s*=\s*(\S+)\s+at=\s*(\S+)")
     for line in output.splitlines():
         match = pattern.match(line.strip())
         if not match:
@@ -114,7 +115,7 @@ def main() -> int:
         earlier = table.get(index)
         if earlier is None or (value < earlier[0] if kind == "hbt_min" else value > earlier[0]):
             table[index] = (value, time)
-    if len(results["hbt_max"]) != len(hbts) or len(results["hbt_min"]) != len(hbts):
+    if any(len(results[kind]) != len(hbts) for kind in ("hbt_max", "hbt_early", "hbt_min")):
         raise BenchError("not every HBT's VCE was measured")
     if len(results["lv_max"]) != len(mos):
         raise BenchError("not every low-voltage MOS was measured")
@@ -136,6 +137,7 @@ def main() -> int:
     for value, time, device in under[:10]:
         print(f"under 0.6 V in operation: {device} {value:.3f} V at {time * 1e9:.1f} ns")
     report("vce_max_v", results["hbt_max"][worst_hbt][0])
+    report("vce_powerup_v", max(value for value, _ in results["hbt_early"].values()))
     report("vce_min_v", results["hbt_min"][least_hbt][0])
     report("lv_max_v", results["lv_max"][worst_mos][0])
     return 0
