@@ -90,7 +90,7 @@ let i_vcc = -1e6 * i(vcc)
 let i_vdd = -1e6 * i(vdd)
 let vce_qd = v(ibias) - v(xb.ref_collector)
 let vce_qr = v(xb.ref_collector) - v(xb.ref_emitter)
-let vce_qf = v(xb.follower_collector) - v(vbn)
+let vgs_mf = v(ibias) - v(vbn)
 echo "vbn_v = $&v(vbn)"
 echo "i_unit_ua = $&i_unit"
 echo "unit_error_pct = $&unit_error"
@@ -100,16 +100,14 @@ echo "ivcc_ua = $&i_vcc"
 echo "ivdd_ua = $&i_vdd"
 echo "vce_qd_v = $&vce_qd"
 echo "vce_qr_v = $&vce_qr"
-echo "vce_qf_v = $&vce_qf"
+echo "vgs_mf_v = $&vgs_mf"
 
 * power-up copy
 let vce_qd_off = v(ibias_off) - v(xb_off.ref_collector)
 let vce_qr_off = v(xb_off.ref_collector) - v(xb_off.ref_emitter)
-let vce_qf_off = v(xb_off.follower_collector) - v(vbn_off)
 echo "vbn_v_refs_off = $&v(vbn_off)"
 echo "vgdac_v_refs_off = $&v(vgdac_off)"
 echo "vce_qd_v_refs_off = $&vce_qd_off"
 echo "vce_qr_v_refs_off = $&vce_qr_off"
-echo "vce_qf_v_refs_off = $&vce_qf_off"
 .endc
 .end

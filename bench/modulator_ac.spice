@@ -1,5 +1,6 @@
 tamebeam modulator: gain and phase against code at 24.1 GHz, DC levels and VCE
 .include bench/lib/references.spice
+.include bench/lib/next_stage.spice
 
 * supplies
 vcc vcc 0 {vdd}
@@ -55,9 +56,11 @@ rsqn sqn vqn 50
 
 xm vip vin vqp vqn taili tailq ipol qpol outp outn vbn vcc vdd 0 modulator
 
-* outbuf stand-in: 20 fF on each output
-xlp outp 0 cparasitic c=20f
-xln outn 0 cparasitic c=20f
+* outbuf and its next stage on their own source, so that ivcc counts the modulator and bias only
+vbuf vbuf 0 {vdd}
+xob outp outn bufp bufn vbn vbuf 0 outbuf
+xnp bufp vbuf 0 next_stage
+xnn bufn vbuf 0 next_stage
 
 * power-up copy at the corner supply (2.625 V at ff_cold) with both references
 * at zero current, so only their 1 MOhm and 0.5 pF remain; codes 0, polarity 0
@@ -74,8 +77,9 @@ rin_off2 vin_off 0 50
 rin_off3 vqp_off 0 50
 rin_off4 vqn_off 0 50
 xm_off vip_off vin_off vqp_off vqn_off taili_off tailq_off 0 0 outp_off outn_off vbn_off vcc_up vdd 0 modulator
-xlp_off outp_off 0 cparasitic c=20f
-xln_off outn_off 0 cparasitic c=20f
+xob_off outp_off outn_off bufp_off bufn_off vbn_off vcc_up 0 outbuf
+xnp_off bufp_off vcc_up 0 next_stage
+xnn_off bufn_off vcc_up 0 next_stage
 
 .control
 * DC at codes 31/31, VCE of every HBT
@@ -84,8 +88,8 @@ op
 set logic_high = $&v(vdd)
 let vce_full = vector(19)
 let vce_full[0] = v(xm.lower_bias) - v(xm.bias_divider)
-let vce_full[1] = v(xm.quad_emitter_ip) - v(taili)
-let vce_full[2] = v(xm.quad_emitter_in) - v(taili)
+let vce_full[1] = v(xm.quad_emitter_ip) - v(xm.degeneration_i1)
+let vce_full[2] = v(xm.quad_emitter_in) - v(xm.degeneration_i2)
 let vce_full[3] = v(outn) - v(xm.quad_emitter_ip)
 let vce_full[4] = v(outp) - v(xm.quad_emitter_ip)
 let vce_full[5] = v(outp) - v(xm.quad_emitter_in)
@@ -93,8 +97,8 @@ let vce_full[6] = v(outn) - v(xm.quad_emitter_in)
 let vce_full[7] = v(xm.pass_i) - v(xm.shift_i)
 let vce_full[8] = v(xm.invert_i) - v(xm.shift_i)
 let vce_full[9] = v(xm.shift_i) - v(xm.shift_tail_i)
-let vce_full[10] = v(xm.quad_emitter_qp) - v(tailq)
-let vce_full[11] = v(xm.quad_emitter_qn) - v(tailq)
+let vce_full[10] = v(xm.quad_emitter_qp) - v(xm.degeneration_q1)
+let vce_full[11] = v(xm.quad_emitter_qn) - v(xm.degeneration_q2)
 let vce_full[12] = v(outn) - v(xm.quad_emitter_qp)
 let vce_full[13] = v(outp) - v(xm.quad_emitter_qp)
 let vce_full[14] = v(outp) - v(xm.quad_emitter_qn)
@@ -162,8 +166,8 @@ echo "vce_min_v_3131 = $&vce_full_min"
 * power-up copy
 let vce_off = vector(19)
 let vce_off[0] = v(xm_off.lower_bias) - v(xm_off.bias_divider)
-let vce_off[1] = v(xm_off.quad_emitter_ip) - v(taili_off)
-let vce_off[2] = v(xm_off.quad_emitter_in) - v(taili_off)
+let vce_off[1] = v(xm_off.quad_emitter_ip) - v(xm_off.degeneration_i1)
+let vce_off[2] = v(xm_off.quad_emitter_in) - v(xm_off.degeneration_i2)
 let vce_off[3] = v(outn_off) - v(xm_off.quad_emitter_ip)
 let vce_off[4] = v(outp_off) - v(xm_off.quad_emitter_ip)
 let vce_off[5] = v(outp_off) - v(xm_off.quad_emitter_in)
@@ -171,8 +175,8 @@ let vce_off[6] = v(outn_off) - v(xm_off.quad_emitter_in)
 let vce_off[7] = v(xm_off.pass_i) - v(xm_off.shift_i)
 let vce_off[8] = v(xm_off.invert_i) - v(xm_off.shift_i)
 let vce_off[9] = v(xm_off.shift_i) - v(xm_off.shift_tail_i)
-let vce_off[10] = v(xm_off.quad_emitter_qp) - v(tailq_off)
-let vce_off[11] = v(xm_off.quad_emitter_qn) - v(tailq_off)
+let vce_off[10] = v(xm_off.quad_emitter_qp) - v(xm_off.degeneration_q1)
+let vce_off[11] = v(xm_off.quad_emitter_qn) - v(xm_off.degeneration_q2)
 let vce_off[12] = v(outn_off) - v(xm_off.quad_emitter_qp)
 let vce_off[13] = v(outp_off) - v(xm_off.quad_emitter_qp)
 let vce_off[14] = v(outp_off) - v(xm_off.quad_emitter_qn)
@@ -197,8 +201,8 @@ alter vcode_q dc = 0
 op
 let vce_zero = vector(19)
 let vce_zero[0] = v(xm.lower_bias) - v(xm.bias_divider)
-let vce_zero[1] = v(xm.quad_emitter_ip) - v(taili)
-let vce_zero[2] = v(xm.quad_emitter_in) - v(taili)
+let vce_zero[1] = v(xm.quad_emitter_ip) - v(xm.degeneration_i1)
+let vce_zero[2] = v(xm.quad_emitter_in) - v(xm.degeneration_i2)
 let vce_zero[3] = v(outn) - v(xm.quad_emitter_ip)
 let vce_zero[4] = v(outp) - v(xm.quad_emitter_ip)
 let vce_zero[5] = v(outp) - v(xm.quad_emitter_in)
@@ -206,8 +210,8 @@ let vce_zero[6] = v(outn) - v(xm.quad_emitter_in)
 let vce_zero[7] = v(xm.pass_i) - v(xm.shift_i)
 let vce_zero[8] = v(xm.invert_i) - v(xm.shift_i)
 let vce_zero[9] = v(xm.shift_i) - v(xm.shift_tail_i)
-let vce_zero[10] = v(xm.quad_emitter_qp) - v(tailq)
-let vce_zero[11] = v(xm.quad_emitter_qn) - v(tailq)
+let vce_zero[10] = v(xm.quad_emitter_qp) - v(xm.degeneration_q1)
+let vce_zero[11] = v(xm.quad_emitter_qn) - v(xm.degeneration_q2)
 let vce_zero[12] = v(outn) - v(xm.quad_emitter_qp)
 let vce_zero[13] = v(outp) - v(xm.quad_emitter_qp)
 let vce_zero[14] = v(outp) - v(xm.quad_emitter_qn)

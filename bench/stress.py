@@ -20,7 +20,7 @@ from netlist_devices import channel_devices, pair  # noqa: E402
 FREQUENCY = 24.1e9
 NS = 1e-9
 RAMP = 20 * NS
-# the beta-helper takes about 200 ns to bring VBN up from the references
+# the beta-helper brings VBN up within about 100 ns of the references; the rest is margin
 REFERENCES_ON, REFERENCES_RAMP = 40 * NS, 20 * NS
 FULL_CODE_AT = 600 * NS
 LOW_RANGE_AT = 700 * NS

@@ -16,7 +16,7 @@ rsig source in 50
 vsense vcc vcc_dut 0
 xdut in vip vin vqp vqn vbn vcc_dut 0 vecgen
 
-* modulator input stand-in until the modulator exists, 30 fF on each output
+* modulator inputs as 30 fF each, so the vectors do not depend on the DAC codes
 cvip vip 0 30f
 cvin vin 0 30f
 cvqp vqp 0 30f
@@ -69,9 +69,9 @@ let vce_qa2b = v(xdut.a2_p) - v(xdut.a2_emitter_b)
 echo "vce_qa2b_v = $&vce_qa2b"
 let vce_qa2t = v(xdut.a2_mirror) - v(xdut.a2_mirror_emitter)
 echo "vce_qa2t_v = $&vce_qa2t"
-let vce_qa3a = v(xdut.a3_n) - v(xdut.a3_tail)
+let vce_qa3a = v(xdut.a3_n) - v(xdut.a3_emitter_a)
 echo "vce_qa3a_v = $&vce_qa3a"
-let vce_qa3b = v(xdut.a3_p) - v(xdut.a3_tail)
+let vce_qa3b = v(xdut.a3_p) - v(xdut.a3_emitter_b)
 echo "vce_qa3b_v = $&vce_qa3b"
 let vce_qa3t = v(xdut.a3_mirror) - v(xdut.a3_mirror_emitter)
 echo "vce_qa3t_v = $&vce_qa3t"
@@ -124,8 +124,8 @@ let off_all[3] = v(xoff.a1_mirror) - v(xoff.a1_mirror_emitter)
 let off_all[4] = v(xoff.a2_n) - v(xoff.a2_emitter_a)
 let off_all[5] = v(xoff.a2_p) - v(xoff.a2_emitter_b)
 let off_all[6] = v(xoff.a2_mirror) - v(xoff.a2_mirror_emitter)
-let off_all[7] = v(xoff.a3_n) - v(xoff.a3_tail)
-let off_all[8] = v(xoff.a3_p) - v(xoff.a3_tail)
+let off_all[7] = v(xoff.a3_n) - v(xoff.a3_emitter_a)
+let off_all[8] = v(xoff.a3_p) - v(xoff.a3_emitter_b)
 let off_all[9] = v(xoff.a3_mirror) - v(xoff.a3_mirror_emitter)
 let off_all[10] = v(vcc_off) - v(vip_off)
 let off_all[11] = v(vcc_off) - v(vin_off)
@@ -155,5 +155,11 @@ let slope = a3_high_db - a3_low_db
 echo "angle_deg = $&angle"
 echo "ratio_db = $&ratio"
 echo "a3_slope_db_oct = $&slope"
+
+* input-referred noise of VI at 24.1 GHz, the 50 Ohm source included
+noise v(vip,vin) vsig lin 1 24.1e9 24.1e9
+setplot noise1
+let noise_in = inoise_spectrum*1e9
+echo "noise_in_nv = $&noise_in"
 .endc
 .end

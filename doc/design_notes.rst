@@ -76,3 +76,97 @@ Vector ratio moves over corners (vecgen_ac, all corners)
    1.3 dB between ss_cold and ss_hot. A3 is undegenerated, so above its pole its gain follows the
    HBT's gm over C3, while A1's gain is a resistor ratio. Degenerating A3 and AC-coupling it from A2
    with its own bias is the next step. This is open.
+
+lna, second pass
+----------------
+
+Four HBTs over 1.5 V with the references off (stress, ff_cold)
+   Before the bias references start nothing carries current, so drops that need current vanish.
+   The Q1 feed follower Q4 had its emitter at 0 V and its collector at VCC (2.62 V), the mirror
+   unit Q8 was pulled near VCC through its collector resistor (2.50 V), Q2's collector floated up
+   through Q3 (1.88 V), and Q3's base bypass lagged the VCC ramp (1.62 V). The feed follower is now
+   an hv NMOS source follower with its drain on VCC, and the replica diode below it a matching hv
+   NMOS. Q8 sits under an hv NMOS cascode whose gate is a tap of a VCC divider, with a bleed that
+   sets its collector without VBN. Q3's base is a divider with two diodes at about VCC/2 + VBE, a
+   bleed holds Q2's collector near VCC/2 without current, and the base bypass is split between VCC
+   and ground in about the ratio of the DC level.
+
+Channel noise figure of 9.4 dB at ss_hot (channel_cal, ss_hot)
+   The blocks after the lna added as much noise as the lna itself. Q1 went to Nx=10 (0.80 mA at tt)
+   with LE at 800 pH to re-centre the match. A larger output resistor across L3 (56 Ohm) gave 3 dB
+   more gain but drove Q3 to 1.77 V and the vecgen's stages to 0.21 V on the -15 dBm low-range tone,
+   so R6 stays at 39.5 Ohm.
+
+vecgen, second pass
+-------------------
+
+Follower cascodes in triode (vecgen_ac, ss_hot)
+   At ss_hot the Q followers' outputs sat at 1.18 V, which pushed their wide hv NMOS cascodes into
+   triode, and the cascodes' gate capacitance then loaded the outputs. The followers lost 2.4 to
+   2.8 dB and the Q followers' loss alone moved 0.58 dB with temperature, which was most of the
+   ratio drift. The Q followers are now AC-coupled and all four share one bias, a 150 Ohm resistor
+   isolates each cascode from its follower's emitter, and the followers are Nx=4. The follower loss
+   is 1.2 to 2.1 dB and moves 0.06 to 0.1 dB.
+
+Vector angle fell to 86 deg after A3 was degenerated (vecgen_ac, tt)
+   A2 is now AC-coupled into A3, whose bases sit 0.26 V below VCC, and A3 has 15 Ohm of emitter
+   degeneration. That took the lag out of the A2 output. A2's loads went to 100 Ohm (A1's are
+   75 Ohm), which brings the angle to 94.4 deg at tt.
+
+A3 tail mirror at 0.38 V at ss_hot (vecgen_ac, ss_hot)
+   With A3's bases 0.45 V below VCC the tail cascode went into triode. The 0.26 V tap fixed it.
+
+A series resistor at A3's base for extra lag (vecgen_ac, all corners)
+   Its lag follows A3's input capacitance, so the ratio and angle drift got worse. Not used.
+
+Input pairs under 0.6 V on the low-range tone (stress, every corner)
+   QA1A, QA2A and QA3B fall to 0.42 V (ff_cold) and 0.53 to 0.54 V (tt) during the -15 dBm tone.
+   The lna's low-range gain puts 0.37 V (tt) to 0.47 V (ff_cold) on the split node, about 6 dB more
+   than the level plan, and the collector swings against the base. The stack leaves at most 1.3 V of
+   DC collector-emitter voltage at ss_hot, so the vecgen cannot absorb it. This is open.
+
+modulator, dac5 and bias
+------------------------
+
+Modulator gain of +0.3 dB (modulator_ac, tt)
+   With Nx=1 lower pairs and 24 Ohm of degeneration the gain was +0.3 dB, because the HBT's own
+   series resistance already degenerates the pair (a transconductance of only 46 % of I/VT at
+   Nx=1 and 1 mA). The first cut went to Nx=2 with no added resistor (+3.7 dB). The second pass
+   went to Nx=4 lower pairs with 870 fF coupling capacitors (the 200 fF ones lost about 3 dB against
+   the pairs' input capacitance), 200 pH shunt-peaking coils in series with the 100 Ohm loads, and
+   10 Ohm of emitter degeneration for linearity (+6.8 dB at tt, +5.8 dB at ss_hot).
+
+Level-shift tail at 0.57 V at ss_hot (modulator_ac, ss_hot)
+   The translator's high level was too low. It went from 0.69 VCC to 0.74 VCC with half the bleed.
+
+Level shifter at power-up (modulator_ac, references off)
+   An emitter-driven HBT level shifter would float a collector above 1.5 V at power-up, and 0 to
+   1.2 V logic cannot drive an HBT pair sitting above a mirror. The polarity lines are driven by
+   hv NMOS translators into an HBT current switch.
+
+Quad collector-emitter voltage on the low-range tone (stress, ff at 105 C and 2.625 V)
+   With 114 Ohm loads the larger output swing drove three quads to 0.573 V. The loads went back to
+   100 Ohm and the peaking coils carry the gain. A lower pair at 0.587 V (ss_cold) was fixed with a
+   shorter base-bias resistor and the degeneration.
+
+DAC LSB spread of 4 % over corners (dac5_dc, all corners)
+   A single-finger reference did not track the units. The units, the reference and the keep-alive
+   now use matching 1 um x 2 um fingers, which holds the ratio within 0.4 %. The unit output
+   conductance still costs 4 % of full scale between a 0.45 V and a 0.3 V tail with l = 2 um; a
+   cascode would remove it and was not added.
+
+Beta-helper follower at 1.83 V with the references off (stress, ff_cold)
+   The follower QF had its collector on a fixed 0.92 VCC divider, while VBN sits at only 0.45 to
+   0.68 V before the references start. The follower is now an hv NMOS with its drain on VCC. VBN is
+   still set by QR, so its level is unchanged, but the IBIAS pin now sits at VBN + VGS (1.93 V at
+   tt, 2.05 V at ss_cold), which leaves about 0.33 V for the reference at ss_cold.
+
+Slow bias start-up (stress, tt)
+   VBN reached its level about 230 ns after the references started, because IBIAS charged the
+   2.4 pF compensation capacitor. With the MOS follower a 0.6 pF capacitor keeps 79 to 82 deg of
+   phase margin, and VBN settles to 95 % in 52 to 94 ns.
+
+Bench pitfalls (modulator_ac, dac5_dc)
+   A polarity step did not flip because the deck read the logic level from the AC plot, where it is
+   0; the level is now saved after the operating point. A per-code loop lost its vectors at each new
+   operating point and was replaced by a DC sweep of a code voltage.

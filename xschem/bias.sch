@@ -34,14 +34,8 @@ C {lab_pin.sym} 200 -230 0 0 {name=l11 lab=VBN}
 C {lab_pin.sym} 200 -170 0 0 {name=l12 lab=ref_base}
 T {loop break point for bias_loop} 240 -240 0 0 0.2 0.2 {}
 T {beta helper} 380 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RC w=1e-6 l=10.23e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -630 0 0 {name=l13 lab=VCC}
-C {lab_pin.sym} 400 -570 0 0 {name=l14 lab=follower_collector}
-C {sg13g2_pr/rppd.sym} 600 -600 0 0 {name=RB w=1e-6 l=112.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -630 0 0 {name=l15 lab=follower_collector}
-C {lab_pin.sym} 600 -570 0 0 {name=l16 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 400 -400 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 -430 0 0 {name=l17 lab=follower_collector}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=MF l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=l17 lab=VCC}
 C {lab_pin.sym} 380 -400 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 420 -370 0 0 {name=l19 lab=VBN}
 C {lab_pin.sym} 420 -400 0 0 {name=l20 lab=GND}
@@ -49,12 +43,12 @@ C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RS w=1e-6 l=38e-6 model=rppd body=GND 
 C {lab_pin.sym} 400 -230 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 400 -170 0 0 {name=l22 lab=GND}
 T {standing current 0.1 mA} 440 -170 0 0 0.2 0.2 {}
-T {RC and RB divide VCC so QF stays within} 440 -680 0 0 0.2 0.2 {}
-T {0.6 to 1.5 V VCE, also while IBIAS is off} 440 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {hv NMOS follower, drain on VCC, because an HBT here} 440 -680 0 0 0.2 0.2 {}
+T {sees 1.8 V VCE while VBN is still low at power-up} 440 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l23 lab=IBIAS}
 C {lab_pin.sym} 600 -370 0 0 {name=l24 lab=GND}
-T {dominant pole} 640 -430 0 0 0.2 0.2 {}
+T {dominant pole, 0.6 pF} 640 -430 0 0 0.2 0.2 {}
 T {DAC gate reference} 780 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -600 0 0 {name=RG w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -630 0 0 {name=l25 lab=IREF}

@@ -22,18 +22,18 @@ C {iopin.sym} -600 -140 0 0 {name=p14 lab=GND}
 T {shared loads, 100 Ohm} -120 -1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=RLP w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -1230 0 0 {name=l1 lab=VCC}
-C {lab_pin.sym} 0 -1170 0 0 {name=l2 lab=OUTP}
+C {lab_pin.sym} 0 -1170 0 0 {name=l2 lab=peak_p}
 C {sg13g2_pr/rppd.sym} 200 -1200 0 0 {name=RLN w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1230 0 0 {name=l3 lab=VCC}
-C {lab_pin.sym} 200 -1170 0 0 {name=l4 lab=OUTN}
+C {lab_pin.sym} 200 -1170 0 0 {name=l4 lab=peak_n}
 C {sg13g2_pr/cap_cpara.sym} 400 -1200 0 0 {name=CWP model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 400 -1230 0 0 {name=l5 lab=OUTP}
 C {lab_pin.sym} 400 -1170 0 0 {name=l6 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 600 -1200 0 0 {name=CWN model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 600 -1230 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} 600 -1170 0 0 {name=l8 lab=GND}
-T {drop 0.2 V at both codes 31, the outbuf DC level} -120 -1140 0 0 0.2 0.2 {}
-T {lower-pair base bias, VBE + 0.5 V from VCC} 1000 -1320 0 0 0.2 0.2 {}
+T {drop 0.2k V at both codes 31, the outbuf DC level} -120 -1140 0 0 0.2 0.2 {}
+T {lower-pair base bias, VBE + 0.45 V from VCC} 1000 -1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 -1200 0 0 {name=RBT w=1e-6 l=22.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -1230 0 0 {name=l9 lab=VCC}
 C {lab_pin.sym} 1000 -1170 0 0 {name=l10 lab=lower_bias}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1220 -1230 0 0 {name=l11 lab=lower_bias}
 C {lab_pin.sym} 1180 -1200 0 0 {name=l12 lab=lower_bias}
 C {lab_pin.sym} 1220 -1170 0 0 {name=l13 lab=bias_divider}
 C {lab_pin.sym} 1220 -1200 0 0 {name=l14 lab=GND}
-C {sg13g2_pr/rppd.sym} 1400 -1200 0 0 {name=RBB w=1e-6 l=9.7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -1200 0 0 {name=RBB w=1e-6 l=9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -1230 0 0 {name=l15 lab=bias_divider}
 C {lab_pin.sym} 1400 -1170 0 0 {name=l16 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1600 -1200 0 0 {name=CBL model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
@@ -57,16 +57,16 @@ C {lab_pin.sym} 2200 -1230 0 0 {name=l21 lab=vbn_filtered}
 C {lab_pin.sym} 2200 -1170 0 0 {name=l22 lab=GND}
 T {VBN filter} 2000 -1320 0 0 0.2 0.2 {}
 T {I Gilbert cell} -120 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCIP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCIP model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l23 lab=VIP}
 C {lab_pin.sym} 0 30 0 0 {name=l24 lab=base_ip}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CCIN model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CCIN model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l25 lab=VIN}
 C {lab_pin.sym} 200 30 0 0 {name=l26 lab=base_in}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RFIP w=1e-6 l=7.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RFIP w=1e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l27 lab=lower_bias}
 C {lab_pin.sym} 400 30 0 0 {name=l28 lab=base_ip}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RFIN w=1e-6 l=7.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RFIN w=1e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l29 lab=lower_bias}
 C {lab_pin.sym} 600 30 0 0 {name=l30 lab=base_in}
 C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CWIP model=cparasitic C=10f spiceprefix=X}
@@ -75,22 +75,22 @@ C {lab_pin.sym} 800 30 0 0 {name=l32 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l33 lab=base_in}
 C {lab_pin.sym} 1000 30 0 0 {name=l34 lab=GND}
-T {200 fF coupling, 2 kOhm feed, 0.4 ns} -120 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QI1 model=npn13G2 spiceprefix=X Nx=2}
+T {870 fF coupling, 1.6 kOhm feed, 1.4 ns} -120 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QI1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 270 0 0 {name=l35 lab=quad_emitter_ip}
 C {lab_pin.sym} -20 300 0 0 {name=l36 lab=base_ip}
-C {lab_pin.sym} 20 330 0 0 {name=l37 lab=TAILI}
+C {lab_pin.sym} 20 330 0 0 {name=l37 lab=degeneration_i1}
 C {lab_pin.sym} 20 300 0 0 {name=l38 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=QI2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=QI2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 220 270 0 0 {name=l39 lab=quad_emitter_in}
 C {lab_pin.sym} 180 300 0 0 {name=l40 lab=base_in}
-C {lab_pin.sym} 220 330 0 0 {name=l41 lab=TAILI}
+C {lab_pin.sym} 220 330 0 0 {name=l41 lab=degeneration_i2}
 C {lab_pin.sym} 220 300 0 0 {name=l42 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CWIT model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l43 lab=TAILI}
 C {lab_pin.sym} 800 330 0 0 {name=l44 lab=GND}
-T {lower pair Nx=2, no added degeneration, since the} -120 360 0 0 0.2 0.2 {}
-T {HBT series resistance gives about 15 Ohm already} -120 380 0 0 0.2 0.2 {}
+T {lower pair Nx=4 for low base resistance} -120 360 0 0 0.2 0.2 {}
+T {10 Ohm degeneration for low-range IIP3} 360 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QI3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 570 0 0 {name=l45 lab=OUTN}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=pass_i}
@@ -205,16 +205,16 @@ C {lab_pin.sym} 2620 730 0 0 {name=l123 lab=GND}
 C {lab_pin.sym} 2620 700 0 0 {name=l124 lab=GND}
 T {polarity buffers on VDD} 2360 380 0 0 0.2 0.2 {}
 T {Q Gilbert cell} -120 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CCQP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CCQP model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l125 lab=VQP}
 C {lab_pin.sym} 0 1430 0 0 {name=l126 lab=base_qp}
-C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CCQN model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CCQN model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l127 lab=VQN}
 C {lab_pin.sym} 200 1430 0 0 {name=l128 lab=base_qn}
-C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=RFQP w=1e-6 l=7.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=RFQP w=1e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1370 0 0 {name=l129 lab=lower_bias}
 C {lab_pin.sym} 400 1430 0 0 {name=l130 lab=base_qp}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RFQN w=1e-6 l=7.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RFQN w=1e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1370 0 0 {name=l131 lab=lower_bias}
 C {lab_pin.sym} 600 1430 0 0 {name=l132 lab=base_qn}
 C {sg13g2_pr/cap_cpara.sym} 800 1400 0 0 {name=CWQP model=cparasitic C=10f spiceprefix=X}
@@ -223,22 +223,22 @@ C {lab_pin.sym} 800 1430 0 0 {name=l134 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 1000 1400 0 0 {name=CWQN model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1000 1370 0 0 {name=l135 lab=base_qn}
 C {lab_pin.sym} 1000 1430 0 0 {name=l136 lab=GND}
-T {200 fF coupling, 2 kOhm feed, 0.4 ns} -120 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 1700 0 0 {name=QQ1 model=npn13G2 spiceprefix=X Nx=2}
+T {870 fF coupling, 1.6 kOhm feed, 1.4 ns} -120 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1700 0 0 {name=QQ1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 1670 0 0 {name=l137 lab=quad_emitter_qp}
 C {lab_pin.sym} -20 1700 0 0 {name=l138 lab=base_qp}
-C {lab_pin.sym} 20 1730 0 0 {name=l139 lab=TAILQ}
+C {lab_pin.sym} 20 1730 0 0 {name=l139 lab=degeneration_q1}
 C {lab_pin.sym} 20 1700 0 0 {name=l140 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 200 1700 0 0 {name=QQ2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 200 1700 0 0 {name=QQ2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 220 1670 0 0 {name=l141 lab=quad_emitter_qn}
 C {lab_pin.sym} 180 1700 0 0 {name=l142 lab=base_qn}
-C {lab_pin.sym} 220 1730 0 0 {name=l143 lab=TAILQ}
+C {lab_pin.sym} 220 1730 0 0 {name=l143 lab=degeneration_q2}
 C {lab_pin.sym} 220 1700 0 0 {name=l144 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 800 1700 0 0 {name=CWQT model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 800 1670 0 0 {name=l145 lab=TAILQ}
 C {lab_pin.sym} 800 1730 0 0 {name=l146 lab=GND}
-T {lower pair Nx=2, no added degeneration, since the} -120 1760 0 0 0.2 0.2 {}
-T {HBT series resistance gives about 15 Ohm already} -120 1780 0 0 0.2 0.2 {}
+T {lower pair Nx=4 for low base resistance} -120 1760 0 0 0.2 0.2 {}
+T {10 Ohm degeneration for low-range IIP3} 360 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 2000 0 0 {name=QQ3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1970 0 0 {name=l147 lab=OUTN}
 C {lab_pin.sym} -20 2000 0 0 {name=l148 lab=pass_q}
@@ -352,3 +352,23 @@ C {lab_pin.sym} 2580 2100 0 0 {name=l224 lab=polarity_q_bar}
 C {lab_pin.sym} 2620 2130 0 0 {name=l225 lab=GND}
 C {lab_pin.sym} 2620 2100 0 0 {name=l226 lab=GND}
 T {polarity buffers on VDD} 2360 1780 0 0 0.2 0.2 {}
+T {shunt peaking on the loads} 2360 -1320 0 0 0.2 0.2 {}
+C {coil.sym} 2400 -1200 0 0 {name=LPP l=200p q=15 spiceprefix=X}
+C {lab_pin.sym} 2400 -1230 0 0 {name=l301 lab=peak_p}
+C {lab_pin.sym} 2400 -1170 0 0 {name=l302 lab=OUTP}
+C {coil.sym} 2600 -1200 0 0 {name=LPN l=200p q=15 spiceprefix=X}
+C {lab_pin.sym} 2600 -1230 0 0 {name=l303 lab=peak_n}
+C {lab_pin.sym} 2600 -1170 0 0 {name=l304 lab=OUTN}
+T {200 pH lifts the output pole past 24 GHz} 2360 -1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=REI1 w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 270 0 0 {name=l311 lab=degeneration_i1}
+C {lab_pin.sym} 400 330 0 0 {name=l312 lab=TAILI}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=REI2 w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 270 0 0 {name=l313 lab=degeneration_i2}
+C {lab_pin.sym} 600 330 0 0 {name=l314 lab=TAILI}
+C {sg13g2_pr/rppd.sym} 400 1700 0 0 {name=REQ1 w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1670 0 0 {name=l321 lab=degeneration_q1}
+C {lab_pin.sym} 400 1730 0 0 {name=l322 lab=TAILQ}
+C {sg13g2_pr/rppd.sym} 600 1700 0 0 {name=REQ2 w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1670 0 0 {name=l323 lab=degeneration_q2}
+C {lab_pin.sym} 600 1730 0 0 {name=l324 lab=TAILQ}
