@@ -106,7 +106,7 @@ def calibrate(here: dict, folder: Path) -> tuple[dict[int, cal.Solution], tuple[
     (folder / "cal.dat").unlink(missing_ok=True)
     output = run_ngspice(calibration_deck(here, folder), folder / "calibrate.log")
     values = read_complex(folder / "cal.dat", len(CAL_FREQUENCIES), 2 * (2 * 2 * len(cal.CODES) + 4))
-    tables = {high: cal.solve(measurement) for high, measurement in measurements(values).items()}
+    tables = cal.solve_ranges(measurements(values))
     words = cal.table_words(high=tables[1], low=tables[0])
     (folder / "table.txt").write_text("".join(f"{word:03x}\n" for word in words))
     return tables, checks(output)

@@ -170,3 +170,30 @@ Bench pitfalls (modulator_ac, dac5_dc)
    A polarity step did not flip because the deck read the logic level from the AC plot, where it is
    0; the level is now saved after the operating point. A per-code loop lost its vectors at each new
    operating point and was replaced by a DC sweep of a code voltage.
+
+lna, third pass
+---------------
+
+Q3 at 1.62 V on the -15 dBm low-range tone (stress, ff_cold)
+   The tone put about 0.22 V on Q2's base through Q1's common-base gain, and Q2's base is fed from a
+   stiff replica with no DC degeneration, so the tone pumped Q2's mean current from 0.8 to 6.7 mA.
+   The low range expanded by about 5 dB and RFOUT swung 0.40 V. Q2's emitter now returns through L2
+   to a node held by a 75 Ohm resistor bypassed at RF by a large MIM capacitor, with ten times that
+   resistor in the replica's emitter so the mirror ratio holds, and L2 went to 55 pH. The mean
+   current on the tone is about 2.0 mA and RFOUT swings 0.14 V. The block bench now drives the real
+   vecgen, modulator and outbuf, because the 60 fF stand-in had hidden the swing.
+
+Q2 at 1.52 V on the power-up ramp (stress, 2.625 V and 105 C)
+   The bleed that holds Q2's collector left Q3's VBE low while Q2 was off (1.47 V at DC), and the
+   split base bypass overshot by about 40 mV at the end of the ramp. The bleed now carries about
+   0.17 mA and the bypass to ground is larger. Q2 peaks at 1.44 V.
+
+calibration
+-----------
+
+Range step moved with the calibration's radius (channel_cal, ff_cold)
+   Each range was calibrated on its own, and the search picked the radius that minimised its worst
+   state. At ff_cold the high range landed on a smaller circle than the low range, which took 2 dB
+   off the range step (6.79 dB against 8.86 dB with nearly the same RF path). The ranges are now
+   solved on one radius, taken as the same share of each range's weaker vector, and among shares of
+   equal accuracy the largest is taken. The range step is then the RF path's own.

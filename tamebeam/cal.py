@@ -165,50 +165,79 @@ def _assign(points: np.ndarray, offset_deg: np.ndarray, radius: np.ndarray):
 
 def solve(measurement: Measurement, frequency_index: int | None = None) -> Solution:
     """Choose the sixteen states' codes and polarities for one range."""
-    check(measurement)
-    if frequency_index is None:
-        frequency_index = len(measurement.frequencies) // 2
-    points, index = candidates(measurement, frequency_index)
+    return solve_ranges({0: measurement}, frequency_index)[0]
 
-    deltas = vector_deltas(measurement)[:, :, -1, frequency_index]
-    weaker = float(np.min(np.abs(deltas)))
 
-    # coarse grid, then a fine one around the best point
+def solve_ranges(measurements: dict, frequency_index: int | None = None) -> dict:
+    """Solve several ranges on one radius, taken as a share of each range's weaker vector.
+
+    Sharing the share keeps the ratio of the ranges' calibrated gains equal to the ratio of their
+    vectors, so the range step is the RF path's own and not an accident of two searches. Among
+    shares whose worst state is within TIE_TOLERANCE of the best, the largest is taken, because it
+    gives the most gain for the same accuracy.
+    """
+    setups = {}
+    for key, measurement in measurements.items():
+        check(measurement)
+        index = len(measurement.frequencies) // 2 if frequency_index is None else frequency_index
+        points, combos = candidates(measurement, index)
+        weaker = float(np.min(np.abs(vector_deltas(measurement)[:, :, -1, index])))
+        setups[key] = (points, combos, weaker)
+
+    def worst_at(share):
+        results = {}
+        for key, (points, _, weaker) in setups.items():
+            results[key] = _best_offset(points, weaker * share)
+        return max(error for _, error in results.values()), results
+
+    coarse = np.arange(0.60, 1.0001, 0.02)
+    scores = [worst_at(share)[0] for share in coarse]
+    centre = _largest_near_best(coarse, scores)
+    fine = np.clip(centre + np.arange(-0.02, 0.02001, 0.004), 0.60, 1.0)
+    scores = [worst_at(share)[0] for share in fine]
+    share = _largest_near_best(fine, scores)
+    _, results = worst_at(share)
+
+    solutions = {}
+    for key, (points, combos, weaker) in setups.items():
+        offset, _ = results[key]
+        radius = weaker * share
+        chosen, error = _assign(points, np.array([offset]), np.array([radius]))
+        chosen = chosen[0, 0]
+        worst_error = float(np.max(error[0, 0]))
+        if worst_error > WORST_STATE_BOUND:
+            raise CalibrationError(
+                f"range {key}: worst state misses its ideal point by {worst_error:.3f} of the radius, "
+                f"more than the bound of {WORST_STATE_BOUND}")
+        entries = []
+        for candidate in chosen:
+            i_pol, q_pol, i_code, q_code = (int(value) for value in combos[candidate])
+            entries.append(Entry(i_code=i_code, i_pol=i_pol, q_code=q_code, q_pol=q_pol))
+        solutions[key] = Solution(entries=entries, offset_deg=float(offset % 360.0), radius=radius,
+                                  worst_error=worst_error, predicted=points[chosen])
+    return solutions
+
+
+TIE_TOLERANCE = 0.003
+
+
+def _largest_near_best(shares, scores) -> float:
+    best = min(scores)
+    near = [share for share, score in zip(shares, scores) if score <= best + TIE_TOLERANCE]
+    return float(max(near))
+
+
+def _best_offset(points: np.ndarray, radius: float) -> tuple[float, float]:
+    """Common phase offset that minimises the worst state at one radius, and that worst error."""
     offsets = np.arange(0.0, STEP_DEG, 1.0)
-    radii = weaker * np.arange(0.60, 1.001, 0.02)
-    best_offset, best_radius = _grid_best(points, offsets, radii)
-    offsets = best_offset + np.arange(-1.0, 1.0001, 0.1)
-    radii = best_radius + weaker * np.arange(-0.02, 0.02001, 0.004)
-    best_offset, best_radius = _grid_best(points, offsets, radii)
-
-    chosen, error = _assign(points, np.array([best_offset]), np.array([best_radius]))
-    chosen = chosen[0, 0]
-    worst_error = float(np.max(error[0, 0]))
-    if worst_error > WORST_STATE_BOUND:
-        raise CalibrationError(
-            f"worst state misses its ideal point by {worst_error:.3f} of the radius, "
-            f"more than the bound of {WORST_STATE_BOUND}")
-    entries = []
-    for candidate in chosen:
-        i_pol, q_pol, i_code, q_code = (int(value) for value in index[candidate])
-        entries.append(Entry(i_code=i_code, i_pol=i_pol, q_code=q_code, q_pol=q_pol))
-    return Solution(entries=entries, offset_deg=float(best_offset % 360.0), radius=best_radius,
-                    worst_error=worst_error, predicted=points[chosen])
-
-
-def _grid_best(points, offsets, radii):
-    best_offset = float(offsets[0])
-    best_radius = float(radii[0])
-    best_worst = np.inf
-    for radius in radii:
-        _, error = _assign(points, offsets, np.array([radius]))
-        worst = np.max(error[0], axis=-1)
-        pick = int(np.argmin(worst))
-        if worst[pick] < best_worst:
-            best_worst = float(worst[pick])
-            best_offset = float(offsets[pick])
-            best_radius = float(radius)
-    return best_offset, best_radius
+    _, error = _assign(points, offsets, np.array([radius]))
+    worst = np.max(error[0], axis=-1)
+    centre = float(offsets[int(np.argmin(worst))])
+    offsets = centre + np.arange(-1.0, 1.0001, 0.1)
+    _, error = _assign(points, offsets, np.array([radius]))
+    worst = np.max(error[0], axis=-1)
+    pick = int(np.argmin(worst))
+    return float(offsets[pick]), float(worst[pick])
 
 
 def table_words(high: Solution, low: Solution) -> list[int]:

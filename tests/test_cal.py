@@ -31,7 +31,8 @@ def test_ideal_quadrature_known_answer():
             assert half.i_pol != here.i_pol
         if here.q_code:
             assert half.q_pol != here.q_pol
-    assert 0.80 < solution.radius < 1.0
+    # ideal quadrature reaches the full circle, so the largest radius of equal accuracy is taken
+    assert 0.9 <= solution.radius <= 1.0
 
 
 def test_swapped_axes_give_swapped_codes():
@@ -72,6 +73,17 @@ def test_band_edges_with_a_phase_slope():
     solution = cal.solve(sloped.measure())
     for frequency in (24.0e9, 24.25e9):
         assert state_errors(sloped.states(solution, frequency))[0] < 1.5
+
+
+def test_ranges_share_one_radius_known_answer():
+    high = Modulator(angle_i=0.0, angle_q=100.0, gain_i=1.0, gain_q=0.9)
+    low = Modulator(angle_i=3.0, angle_q=101.0, gain_i=0.4, gain_q=0.36)
+    solutions = cal.solve_ranges({1: high.measure(), 0: low.measure()})
+    # the low range's vectors are 0.4 of the high range's, so its circle is too
+    assert solutions[0].radius / solutions[1].radius == pytest.approx(0.4, rel=1e-6)
+    for key, modulator in ((1, high), (0, low)):
+        phase_rms, gain_rms = state_errors(modulator.states(solutions[key]))
+        assert phase_rms < 1.5 and gain_rms < 0.3
 
 
 def test_table_words_layout():
