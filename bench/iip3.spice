@@ -8,9 +8,10 @@ vcc vcc 0 {vdd}
 vdd vdd 0 {vdd_lv}
 xref ibias iref vcc vdd 0 bench_references
 
-* two tones of -30 dBm available each from a 50 Ohm source: EMF 20 mV peak each
-vtone1 emf1 0 sin(0 20m 24.0g)
-vtone2 emf emf1 sin(0 20m 24.25g)
+* Two tones of -50 dBm available each from a 50 Ohm source (EMF 2 mV peak each). At -30 dBm the
+* low range already expands and the third-order products no longer follow a 3:1 slope.
+vtone1 emf1 0 sin(0 2m 24.0g)
+vtone2 emf emf1 sin(0 2m 24.25g)
 rsrc emf rfin 50
 xpad rfin 0 cparasitic c=40f
 
@@ -35,10 +36,10 @@ vqpol qpol 0 dc 0
 
 * 4 ns holds whole cycles of both tones and both third-order products
 .control
-save v(outp) v(outn) v(emf)
+save v(outp) v(outn) v(emf) v(xdut.rfout) v(xdut.vip) v(xdut.vin)
 tran 1.5p 7n 2.5n 1.5p
 set wr_singlescale
-wrdata iip3.dat v(outp) v(outn) v(emf)
-echo "input_dbm_per_tone = -30"
+wrdata iip3.dat v(outp) v(outn) v(xdut.rfout) v(xdut.vip) v(xdut.vin)
+echo "input_dbm_per_tone = -50"
 .endc
 .end
