@@ -23,15 +23,15 @@ CYCLES_PER_STATE = 4
 VINC = 5e-3
 # tone window after the clock edge that changes the state
 TONE_ON, TONE_RAMP = 26e-9, 0.3e-9
-MEASURE_START, MEASURE_CYCLES = 27.5e-9, 48
-TONE_OFF = 29.9e-9
-POINTS_PER_CYCLE = 24
+MEASURE_START, MEASURE_CYCLES = 27.2e-9, 24
+TONE_OFF = 28.6e-9
+POINTS_PER_CYCLE = 20
 
 
 def tone_source(starts: dict) -> str:
     """A PWL EMF that is quiet between states and carries the tone in each state's window.
 
-    Its points force the simulator's steps to about 1.7 ps inside the windows only.
+    Its points force the simulator's steps to about 2 ps inside the windows only.
     """
     points = [(0.0, 0.0)]
     step = 1.0 / FREQUENCY / POINTS_PER_CYCLE
@@ -72,7 +72,7 @@ def main() -> int:
         + f".include {STDCELLS}\n"
         + decoder_stimulus.netlist("stimulus.txt", "decoder", here["vdd_lv"])
         + ".control\nsave outp outn emf\n"
-        + f"tran 1p {stop:.6e} 0 0.2n\n"
+        + f"tran 1p {stop:.6e} 0 0.5n\n"
         + "set wr_singlescale\nwrdata tran.dat v(outp) v(outn) v(emf)\n.endc\n.end\n")
     (folder / "tran.dat").unlink(missing_ok=True)
     run_ngspice(deck, folder / "transient.log", timeout=900)

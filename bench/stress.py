@@ -24,11 +24,11 @@ RAMP = 20 * NS
 REFERENCES_ON, REFERENCES_RAMP = 40 * NS, 20 * NS
 FULL_CODE_AT = 600 * NS
 LOW_RANGE_AT = 700 * NS
-LOW_TONE = (720 * NS, 724 * NS, -15.0)
+LOW_TONE = (720 * NS, 722.5 * NS, -15.0)
 HIGH_RANGE_AT = 760 * NS
-HIGH_TONE = (780 * NS, 784 * NS, -30.0)
-STOP = 786 * NS
-OPERATING = [(550 * NS, 600 * NS), (680 * NS, 700 * NS), (721 * NS, 724 * NS), (781 * NS, 784 * NS)]
+HIGH_TONE = (780 * NS, 782.5 * NS, -30.0)
+STOP = 784 * NS
+OPERATING = [(550 * NS, 600 * NS), (680 * NS, 700 * NS), (721 * NS, 722.5 * NS), (781 * NS, 782.5 * NS)]
 
 
 def peak_emf(dbm: float) -> float:
@@ -37,7 +37,7 @@ def peak_emf(dbm: float) -> float:
 
 
 def tone() -> str:
-    step = 1.0 / FREQUENCY / 24
+    step = 1.0 / FREQUENCY / 20
     points = [(0.0, 0.0)]
     for begin, end, dbm in (LOW_TONE, HIGH_TONE):
         time = np.arange(begin, end, step)
@@ -84,7 +84,7 @@ def main() -> int:
     if not hbts:
         raise BenchError("no HBT was found in the channel")
 
-    control = [".control", f"tran 1p {STOP:.4e} 0 0.5n"]
+    control = [".control", f"tran 1p {STOP:.4e} 0 1n"]
     for index, (path, (collector, _base, emitter)) in enumerate(hbts):
         vce = pair(collector, emitter)
         control += [f"let vce = {vce}", f"meas tran hbt_max_{index} max vce",
