@@ -34,7 +34,7 @@ build/rtl/cosim_stimulus.txt: bench/decoder_cosim_stimulus.py bench/decoder_stim
 
 # calibrate at the typical corner and print the table and figures
 run: all
-	signoff sim signoff/tamebeam.toml channel_cal --corner tt
+	signoff sim signoff/tamebeam.toml channel_cal --corner tt --samples 0
 	@echo "calibration table, address {range, state}, word {q_pol, q_code, i_pol, i_code}:"
 	@$(PYTHON) -m tamebeam.table $(CAL_RUN)/table.txt
 

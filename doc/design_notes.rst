@@ -197,3 +197,25 @@ Range step moved with the calibration's radius (channel_cal, ff_cold)
    off the range step (6.79 dB against 8.86 dB with nearly the same RF path). The ranges are now
    solved on one radius, taken as the same share of each range's weaker vector, and among shares of
    equal accuracy the largest is taken. The range step is then the RF path's own.
+
+lna, fourth pass
+----------------
+
+Low-range IIP3 set by Q2 (iip3, tt)
+   Two tones at -50 dBm a tone, read at each node and referred to RFIN, give -19.1 dBm at Q1's
+   collector, -16.5 dBm across Q2's base and emitter, -21.2 dBm at Q2's collector and -21.85 dBm at
+   RFOUT, so Q2 sets the low range's linearity. In the low range it runs at 0.75 mA with only the
+   55 pH coil in its emitter, and a bare junction's intercept is near 73 mV. One attempt set the
+   range step with Q2's emitter degeneration instead of its current: Q2 at 3.0 mA in both ranges, a
+   38 Ohm emitter resistor that an hv NMOS bypasses in the high range only, and L2 at 32 pH. It
+   raised the intercept to RFOUT to -7.05 dBm and the channel's to -16.2 dBm, and held gain, range
+   step, noise figure and S11 at ss_hot and ff_cold. It failed the stress tone at ss_hot, because
+   the linear low range passes the whole -15 dBm swing: the vecgen's A3 fell to 0.566 V and the
+   lna's Q3 reached 1.52 V (2.625 V, 105 C). Q2 at 1.5 mA with 20 Ohm in the low range did not
+   recover the vecgen's headroom, so the attempt was taken back. It can return once the vecgen's
+   input stages have headroom for the full swing.
+
+Q8 18 mV under 1.5 V while the references start (stress, ff_cold)
+   With Q8 off, only its bleed current runs through the cascode M14, whose source then rises to its
+   gate less a subthreshold drop. M14's gate now comes from Q3's base node, about 60 mV lower. Q8
+   peaks at 1.42 V at ff_cold and keeps 0.67 V in operation at ss_hot.

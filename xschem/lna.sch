@@ -165,7 +165,7 @@ C {lab_pin.sym} 160 2430 0 0 {name=p109 lab=GND}
 C {coil.sym} 440 2400 0 0 {name=L4 l=550p q=15}
 C {lab_pin.sym} 440 2370 0 0 {name=p110 lab=q2_reference}
 C {lab_pin.sym} 440 2430 0 0 {name=p111 lab=q2_base}
-T {mirror unit under an hv NMOS cascode, R14 bleeds it so its collector stays defined without VBN} -400 2610 0 0 0.3 0.3 {}
+T {mirror unit under an hv NMOS cascode, R14 bleeds it so its collector stays defined without VBN. M14 takes its gate from q3_base, one R17 drop under cascode_gate, so that Q8 stays under 1.5 V while the references start} -400 2610 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -400 2700 0 0 {name=R10 w=1e-6 l=18e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 2670 0 0 {name=p112 lab=VBN}
 C {lab_pin.sym} -400 2730 0 0 {name=p113 lab=unit_base}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 440 2670 0 0 {name=p120 lab=unit_emitter}
 C {lab_pin.sym} 440 2730 0 0 {name=p121 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 2700 0 0 {name=M14 l=0.45u w=150u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2670 0 0 {name=p122 lab=mirror_gate}
-C {lab_pin.sym} 700 2700 0 0 {name=p123 lab=cascode_gate}
+C {lab_pin.sym} 700 2700 0 0 {name=p123 lab=q3_base}
 C {lab_pin.sym} 740 2730 0 0 {name=p124 lab=unit_collector}
 C {lab_pin.sym} 740 2700 0 0 {name=p125 lab=GND}
 C {sg13g2_pr/rppd.sym} 1000 2700 0 0 {name=R14 w=1e-6 l=400e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
