@@ -219,3 +219,22 @@ Q8 18 mV under 1.5 V while the references start (stress, ff_cold)
    With Q8 off, only its bleed current runs through the cascode M14, whose source then rises to its
    gate less a subthreshold drop. M14's gate now comes from Q3's base node, about 60 mV lower. Q8
    peaks at 1.42 V at ff_cold and keeps 0.67 V in operation at ss_hot.
+
+benches
+-------
+
+channel_tran over its run budget (signoff run, every corner)
+   With the tone on for 3.9 ns a state at 24 points a cycle, channel_tran took 294 to 320 s a run
+   on a loaded machine against a budget of 300 s, and stress took 123 to 153 s against 120 s. The
+   tone windows are now 2.6 ns (channel_tran, 24 cycles read) and 2.5 ns (stress) at 20 points a
+   cycle, with larger steps between them. channel_tran reads 0.36 deg at tt as before and takes
+   201 s at most.
+
+iip3 read 3 dB high (iip3, tt)
+   At -30 dBm a tone the low range already expands, and the third-order products did not follow a
+   3:1 slope (-19.5 dBm at -30 dBm, -22.3 dBm at -40 dBm, -22.7 dBm at -50 and -60 dBm). The bench
+   now drives -50 dBm a tone.
+
+The stress bench read garbage before the bias had started (stress, tt)
+   The first sequence stepped the codes 40 ns after the references started, while VBN was still
+   at 0.4 V, so every figure came from an unbiased channel. The codes now step at 600 ns.

@@ -25,16 +25,16 @@ ss_hot, ss_cold and ff_cold.
        lower-pair bases at VBE plus a divider of VCC - VBE, and the DAC tail at 0.40 to 0.51 V at
        code 31. The loads are 100 Ohm, not 60 to 80 Ohm, because the DC-coupled outbuf needs the
        outputs about 0.2k V below VCC at full code and the shunt-peaking coils carry the gain.
-     - stress at every corner, codes 0/0 and 31/31: vce row met, VCE_MAX_ROW. Quad VCE 0.88 to
+     - stress at every corner, codes 0/0 and 31/31: vce row met, 1.29 to 1.44 V (ff_cold). Quad VCE 0.88 to
        1.08 V and lower-pair VCE 0.73 to 0.89 V on modulator_ac at every corner. Gain and phase
-       rows at ss_hot met (GAIN_SS_HOT, PHASE_SS_HOT).
+       rows at ss_hot met (17.8 dB, 0.95 deg).
    * - R2
      - VBN bus: about 21 mA of HBT mirrors on one 20 uA reference, so mirrored currents and the
        match move with beta.
      - serious
      - The bias cell drives VBN from a follower (an hv NMOS, after the HBT follower failed at
        power-up), with a local RC filter at every mirror base. Its phase margin is a row.
-     - bias_loop on the whole channel at every corner: PM_ROW. s11 at ss_hot: S11_SS_HOT.
+     - bias_loop on the whole channel at every corner: 79.4 to 81.8 deg. s11 at ss_hot: -18.1 dB.
    * - R3
      - Phase moves with code: a vector lags more as its tail current falls, so a fixed-phase model
        or a calibration on codes 8 to 31 misses the low-code states.
@@ -42,7 +42,7 @@ ss_hot, ss_cold and ff_cold.
      - Calibration measures codes 2, 4, 8, 16, 24 and 31 per vector and polarity and interpolates
        magnitude and phase between them. The measured lag runs from -49.5 deg at code 31 to
        -111.6 deg at code 2 (modulator_ac, tt). The model that carries it is not built yet.
-     - pytest test_phase_moving_with_code_known_answer. phase_error rows: PHASE_ROW.
+     - pytest test_phase_moving_with_code_known_answer. phase_error rows: 0.61 to 1.12 deg over corners, 1.04 to 1.25 deg over the mismatch samples.
        model_agreement: not built, on the pending list.
    * - R4
      - CPU time: with the tone on during the table load, channel_tran would need 11 to 26 min.
@@ -55,7 +55,7 @@ ss_hot, ss_cold and ff_cold.
      - serious
      - The real HBT series resistance was found to matter more: Nx=4 lower pairs with 10 Ohm
        degeneration, 100 Ohm loads and 200 pH peaking coils give +6.8 dB at code 31 (tt).
-     - modulator_ac: +5.8 to +7.4 dB over corners. gain row: GAIN_ROW.
+     - modulator_ac: +5.8 to +7.4 dB over corners. gain row: 17.8 to 24.4 dB.
    * - R6
      - The gain was called S21, which a differential voltage into a capacitive load is not.
      - moderate
@@ -67,7 +67,7 @@ ss_hot, ss_cold and ff_cold.
      - Each DAC has an always-on keep-alive unit of 0.24 LSB, and the lower-pair bases are held
        from VCC, so the tail sits at 0.54 to 0.63 V at code 0. The zero vector is measured at all
        four polarity pairs.
-     - stress at power-up and code 0: lv_voltage row LV_ROW.
+     - stress at power-up and code 0: lv_voltage row 1.17 to 1.31 V (ff_cold).
    * - R8
      - RF swing: Q3 had 0.19 V left at ff_cold, Q1's tank swung about nine times the incident wave,
        and no stress tone level was named.
@@ -75,21 +75,21 @@ ss_hot, ss_cold and ff_cold.
      - Stress tones of -15 dBm (low range) and -30 dBm (high range). Q3's base sits on a divider
        with two diodes at about VCC/2 + VBE. Q2's mean current is held by a bypassed emitter
        resistor, so the low-range tone no longer pumps it.
-     - stress at every corner: vce row VCE_MAX_ROW, least VCE in operation VCE_MIN_ROW (shown).
+     - stress at every corner: vce row 1.29 to 1.44 V (ff_cold), least VCE in operation 0.62 to 0.80 V (shown).
    * - R9
      - Low-range linearity: an undegenerated Q2 behind Q1's tank gives an IIP3 near -30 dBm.
      - moderate
      - Q2 has a 55 pH emitter coil. The lna's common-base gain is 12 dB at tt, above the 8 dB of
        the plan, because a resistor across Q1's tank to hold 8 dB raised the noise figure to about
        6 dB. The low range stays short of the stretch target.
-     - iip3 (stretch row, shown): IIP3_ROW, with IIP3_RFOUT up to RFOUT.
+     - iip3 (stretch row, shown): -22.8 dBm, with -21.8 dBm up to RFOUT.
    * - R10
      - Range step: cutting Q2/Q3 from 3.0 to 1.2 mA gives only 4.6 to 5.2 dB.
      - moderate
      - The low range runs Q2 at 0.75 mA, and Q2 is fed through a small capacitor with a shunt coil
        so that Q1's common-base gain does not follow the range. Both ranges are calibrated on one
        radius share.
-     - lna_ac at every corner (7.6 to 8.3 dB). low_range row: STEP_ROW.
+     - lna_ac at every corner (7.6 to 8.3 dB). low_range row: 7.6 to 8.3 dB.
    * - R11
      - Garbled calibration input: finite, well-shaped but wrong data still gave a table.
      - moderate
@@ -102,14 +102,14 @@ ss_hot, ss_cold and ff_cold.
        under 1 %.
      - moderate
      - Settling counts from the clock edge at which the decoder's outputs change. VGDAC has 21 pF.
-     - decoder_cosim (shown): SETTLE_ROW. The tails are read as the mean drop across the
+     - decoder_cosim (shown): 3.3 to 4.5 ns. The tails are read as the mean drop across the
        modulator's shared loads, which is the sum of both tail currents.
    * - S1
      - Undegenerated modulator pairs limit the low-range IIP3 to about -18 dBm against -8 dBm.
      - moderate
      - The lower pairs have 10 Ohm of emitter degeneration and the gain split was redone; the
        calibration fits the new gain-against-code curve. The modulator is no longer the limit:
-       the path up to the vecgen outputs gives IIP3_VI and the whole channel IIP3_ROW, so the
+       the path up to the vecgen outputs gives -22.2 dBm and the whole channel -22.8 dBm, so the
        lna sets the low-range IIP3 and the stretch row is still missed.
      - iip3 (stretch row, shown), with each node's intercept.
    * - S2
@@ -119,8 +119,8 @@ ss_hot, ss_cold and ff_cold.
        under an hv NMOS cascode whose gate is on a VCC divider, with a bleed that holds its source
        without current. The lna's feed follower and the bias cell's beta-helper became hv NMOS
        followers with their drains on VCC.
-     - vce row at every corner (VCE_MAX_ROW) and the project's row vce_powerup at 2.625 V, -40 C
-       and 105 C: POWERUP_ROW.
+     - vce row at every corner (1.29 to 1.44 V (ff_cold)) and the project's row vce_powerup at 2.625 V, -40 C
+       and 105 C: 1.39 V and 1.45 V.
 
 Run times
 ---------
@@ -128,4 +128,47 @@ Run times
 Each bench run against its budget, from the full sign-off run on 8 cores with every run
 sharing the machine (wall-clock seconds of one run, worst corner).
 
-RUN_TIMES
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - Budget
+   * - channel_cal
+     - 4 corners and 12 mismatch runs
+     - 102 s
+     - 120 s
+   * - channel_tran
+     - 4 corners
+     - 201 s
+     - 300 s
+   * - stress
+     - 4 corners and 2 at 2.625 V
+     - 85 s
+     - 120 s
+   * - decoder_cosim
+     - 4 corners
+     - 50 s
+     - 60 s
+   * - iip3
+     - tt
+     - 24 s
+     - 60 s
+   * - channel_sp
+     - 4 corners
+     - 10 s
+     - 60 s
+   * - bias_loop
+     - 4 corners
+     - 4 s
+     - 60 s
+   * - power
+     - tt
+     - 2 s
+     - 60 s
+
+The whole sign-off run took 6 min 4 s of wall-clock time and 38.6 CPU-minutes. The CI time of
+``.ci/run`` on a clean clone is in the table below.
+
+CI_TIME

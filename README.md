@@ -23,7 +23,47 @@ the signal by a multiple of 22.5 deg. A beamformer chip repeats the channel.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/tamebeam.toml` on the schematic: every block
+on transistors with estimated wire loads, no layout drawn or extracted yet. A range gives the
+worst and best of the four corners (tt, ss_hot, ss_cold, ff_cold); the bench and the corner of the
+worst value are named. Gain is the differential voltage gain into the next stage's input, not S21.
+
+| Row | Limit | Result | Bench, worst corner |
+|---|---|---|---|
+| Gain, high range, 24.1 GHz, mean of 16 states | at least 10 dB | 17.8 to 24.4 dB | channel_cal, ss_hot |
+| Range step (high less low) | 6 to 10 dB | 7.6 to 8.3 dB | channel_cal, ss_cold |
+| Noise figure, high range, worst state | at most 8 dB | 3.5 to 7.0 dB | channel_cal, ss_hot |
+| RMS phase error, 24.0 to 24.25 GHz, both ranges | at most 6 deg | 0.61 to 1.12 deg | channel_cal, ff_cold |
+| RMS gain error, 24.0 to 24.25 GHz, both ranges | at most 1 dB | 0.08 to 0.18 dB | channel_cal, ss_hot |
+| RMS phase error, 6 mismatch samples at -40 and 105 C | at most 6 deg | 1.04 to 1.25 deg | channel_cal, tt 105 C |
+| RMS gain error, 6 mismatch samples at -40 and 105 C | at most 1 dB | 0.11 to 0.20 dB | channel_cal, tt 105 C |
+| S11, 23 to 25 GHz, both ranges | at most -10 dB | -18.8 to -14.6 dB | channel_sp, ff_cold |
+| Power, high range, every bit set | at most 85 mW | 69.6 mW | power, tt |
+| Largest HBT collector-emitter voltage | at most 1.5 V | 1.29 to 1.44 V | stress, ff_cold |
+| Largest HBT VCE before the references start, 2.625 V | at most 1.5 V | 1.39 (-40 C), 1.45 V (105 C) | stress, tt at 2.625 V |
+| Largest sg13_lv terminal voltage | at most 1.32 V | 1.17 to 1.31 V | stress, ff_cold |
+| Beta-helper phase margin | at least 45 deg | 79.4 to 81.8 deg | bias_loop, ff_cold |
+| Transient through the quadrant states, RMS phase error | at most 6 deg (tt) | 0.36 deg | channel_tran, tt |
+| Transient through the quadrant states, gain | at least 10 dB | 17.5 to 22.8 dB | channel_tran, ss_hot |
+| Rollett factor, 1 to 60 GHz (shown) | above 1 | above 1.6e9 | channel_sp, ss_hot |
+| Tail settling after a code change (shown) | within 20 ns | 3.3 to 4.5 ns | decoder_cosim, ss_hot |
+| RMS phase error at tt (stretch) | at most 3 deg | 0.61 deg | channel_cal, tt |
+| Low-range IIP3 (stretch) | at least -8 dBm | -22.8 dBm, missed | iip3, tt |
+
+The least HBT collector-emitter voltage in operation and under the stress tones is 0.62 V
+(stress, ss_hot), against the 0.6 V floor of the level plan. The Rollett factor is large because
+the simulated reverse path has no substrate or supply coupling. The low range misses its
+linearity target because Q2 runs undegenerated at 0.75 mA in that range; the design notes keep
+the attempt that fixed it and why it was taken back.
+
+Not built yet, and so on the pending list: the Verilog-A model and its comparison with the
+transistors, the decoder's self-checking testbench, reset test and OpenROAD flow, the drawn
+vecgen and modulator, the planted faults and the datasheet.
+
+![Calibrated states](doc/plots/constellation.png)
+
+The plot shows the sixteen calibrated states of both ranges at 24.1 GHz (channel_cal, tt, drawn by
+`doc/plots/constellation.py` from that run's `judge.dat`).
 
 ## Use
 
