@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS = lna vecgen modulator outbuf dac5 bias
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
-CONFIGS = $(wildcard signoff/*.toml)
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
 .PHONY: all netlists rtl run check test signoff clean
