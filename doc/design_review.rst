@@ -168,7 +168,6 @@ sharing the machine (wall-clock seconds of one run, worst corner).
      - 2 s
      - 60 s
 
-The whole sign-off run took 6 min 4 s of wall-clock time and 38.6 CPU-minutes. The CI time of
-``.ci/run`` on a clean clone is in the table below.
-
-CI_TIME
+The whole sign-off run took 6 min 4 s of wall-clock time and 38.6 CPU-minutes. ``.ci/run`` on a
+clean clone, with an empty HOME and 8 cores, took 6 min 12 s in all (369 s of it in ``make check``),
+against an aim of 30 minutes and a limit of 120.

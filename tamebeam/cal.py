@@ -23,6 +23,9 @@ POLARITY_TOLERANCE_DEG = 20.0
 ANGLE_RANGE_DEG = (60.0, 120.0)
 WORST_STATE_BOUND = 0.12
 
+# radius shares whose worst state is this close to the best count as equally good
+TIE_TOLERANCE = 0.003
+
 
 class CalibrationError(ValueError):
     """The measurement cannot be calibrated; the message says why."""
@@ -217,8 +220,6 @@ def solve_ranges(measurements: dict, frequency_index: int | None = None) -> dict
                                   worst_error=worst_error, predicted=points[chosen])
     return solutions
 
-
-TIE_TOLERANCE = 0.003
 
 
 def _largest_near_best(shares, scores) -> float:
