@@ -21,6 +21,35 @@ the signal by a multiple of 22.5 deg. A beamformer chip repeats the channel.
                               range, state[3:0] -> [decoder] -> I0..I4, Q0..Q4, IPOL, QPOL
 ```
 
+## Ports
+
+The channel top is `tamebeam_channel` in `spice/tamebeam_channel.spice`.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| RFIN | in | 0 V DC, through the input coil | antenna input, 50 Ohm |
+| OUTP, OUTN | out | about 1.3 to 1.8 V | differential output into the next stage |
+| RANGE | in | 0 / VDD | VDD selects the high range |
+| I0..I4, Q0..Q4 | in | 0 / VDD | DAC codes of the I and Q vectors, bit 0 is the LSB |
+| IPOL, QPOL | in | 0 / VDD | VDD inverts the vector |
+| IBIAS, IREF | in | current | 20 uA PTAT references for the RF mirrors and the DACs |
+| VCC | supply | 2.5 V +-5 % | RF blocks and bias |
+| VDD | supply | 1.2 V +-5 % | DACs and logic |
+| GND | supply | 0 V | |
+
+The decoder (`rtl/decoder.sv`) holds the 32 x 12-bit table, addressed by {range, state}, and
+registers the addressed word onto its outputs every clock. Reset clears the table and mutes the
+outputs.
+
+| Port | Width | Function |
+|---|---|---|
+| clk, rst_n | 1 | 100 MHz clock, asynchronous reset (low) |
+| range, state | 1, 4 | range and phase state |
+| load_en, load_addr, load_data | 1, 5, 12 | table write port |
+| range_o, i_code, i_pol, q_code, q_pol | 1, 5, 1, 5, 1 | to RANGE, I0..I4, IPOL, Q0..Q4, QPOL |
+
+A table word is {q_pol, q_code[4:0], i_pol, i_code[4:0]}.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/tamebeam.toml` on the schematic: every block
