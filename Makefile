@@ -3,14 +3,20 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+# the layout scripts need the klayout module and the kit's PCells
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 CELLS = lna vecgen modulator outbuf dac5 bias
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
+DRAWN = $(basename $(notdir $(wildcard layout/*.py)))
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
-.PHONY: all netlists rtl run check test signoff clean
+.PHONY: all netlists rtl layout run check test signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +27,12 @@ build/netlists/%.spice: xschem/%.sch xschem/coil.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(CURDIR)/build/netlists $< >build/netlists/$*.log 2>&1
 	@test -s $@ || { cat build/netlists/$*.log; exit 1; }
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $@
 
 rtl: build/rtl/decoder_cosim.vvp build/rtl/cosim_stimulus.txt
 

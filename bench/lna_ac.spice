@@ -5,7 +5,17 @@ tamebeam lna: gain, range step, S11, noise figure, bias levels and the low-range
 * RFOUT load: vecgen, then the modulator at codes 31/31 with its DACs, outbuf and the next stage
 .subckt lna_load rfout vbn vgdac vcc vdd gnd
 xvecgen rfout vip vin vqp vqn vbn vcc gnd vecgen
-xmodulator vip vin vqp vqn tail_i tail_q gnd gnd mod_p mod_n vbn vcc vdd gnd modulator
+xmodulator vip vin vqp vqn tail_i tail_q gnd gnd mod_p mod_n tap_p tap_n vbn vcc vdd gnd modulator
+xpeak_p tap_p mod_p coil l=200p q=15
+xpeak_n tap_n mod_n coil l=200p q=15
+xwire_vip vip gnd cparasitic c=10f
+xwire_vin vin gnd cparasitic c=10f
+xwire_vqp vqp gnd cparasitic c=10f
+xwire_vqn vqn gnd cparasitic c=10f
+xwire_tail_i tail_i gnd cparasitic c=10f
+xwire_tail_q tail_q gnd cparasitic c=10f
+xwire_mod_p mod_p gnd cparasitic c=15f
+xwire_mod_n mod_n gnd cparasitic c=15f
 xdac_i vdd vdd vdd vdd vdd tail_i vgdac vdd gnd dac5
 xdac_q vdd vdd vdd vdd vdd tail_q vgdac vdd gnd dac5
 xoutbuf mod_p mod_n outp outn vbn vcc gnd outbuf

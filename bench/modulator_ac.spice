@@ -1,6 +1,12 @@
 tamebeam modulator: gain and phase against code at 24.1 GHz, DC levels and VCE
 .include bench/lib/references.spice
 .include bench/lib/next_stage.spice
+* bias, DACs, outbuf and the peaking coils stay schematics; where one is a listed cell its own
+* netlist stands instead
+.include build/netlists/bias.spice
+.include build/netlists/dac5.spice
+.include build/netlists/outbuf.spice
+.include spice/coil.spice
 
 * supplies
 vcc vcc 0 {vdd}
@@ -54,7 +60,19 @@ rsin sin vin 50
 rsqp sqp vqp 50
 rsqn sqn vqn 50
 
-xm vip vin vqp vqn taili tailq ipol qpol outp outn vbn vcc vdd 0 modulator
+xm vip vin vqp vqn taili tailq ipol qpol outp outn tapp tapn vbn vcc vdd 0 modulator
+
+* peaking coils and wire estimates, as in the channel top
+xpeak_p tapp outp coil l=200p q=15
+xpeak_n tapn outn coil l=200p q=15
+xwire_vip vip 0 cparasitic c=10f
+xwire_vin vin 0 cparasitic c=10f
+xwire_vqp vqp 0 cparasitic c=10f
+xwire_vqn vqn 0 cparasitic c=10f
+xwire_taili taili 0 cparasitic c=10f
+xwire_tailq tailq 0 cparasitic c=10f
+xwire_outp outp 0 cparasitic c=15f
+xwire_outn outn 0 cparasitic c=15f
 
 * outbuf and its next stage on their own source, so that ivcc counts the modulator and bias only
 vbuf vbuf 0 {vdd}
@@ -76,7 +94,9 @@ rin_off1 vip_off 0 50
 rin_off2 vin_off 0 50
 rin_off3 vqp_off 0 50
 rin_off4 vqn_off 0 50
-xm_off vip_off vin_off vqp_off vqn_off taili_off tailq_off 0 0 outp_off outn_off vbn_off vcc_up vdd 0 modulator
+xm_off vip_off vin_off vqp_off vqn_off taili_off tailq_off 0 0 outp_off outn_off tapp_off tapn_off vbn_off vcc_up vdd 0 modulator
+xpeak_p_off tapp_off outp_off coil l=200p q=15
+xpeak_n_off tapn_off outn_off coil l=200p q=15
 xob_off outp_off outn_off bufp_off bufn_off vbn_off vcc_up 0 outbuf
 xnp_off bufp_off vcc_up 0 next_stage
 xnn_off bufn_off vcc_up 0 next_stage

@@ -1,5 +1,7 @@
 tamebeam vecgen: vector gains and angle at 24.1 GHz, DC levels, VCE with and without references
 .include bench/lib/references.spice
+* the bias cell makes VBN; where bias is a listed cell its own netlist stands instead
+.include build/netlists/bias.spice
 
 * supplies
 vcc vcc 0 {vdd}

@@ -15,6 +15,8 @@ C {iopin.sym} -600 -280 0 0 {name=p7 lab=IPOL}
 C {iopin.sym} -600 -260 0 0 {name=p8 lab=QPOL}
 C {iopin.sym} -600 -240 0 0 {name=p9 lab=OUTP}
 C {iopin.sym} -600 -220 0 0 {name=p10 lab=OUTN}
+C {iopin.sym} -600 -120 0 0 {name=p15 lab=TAPP}
+C {iopin.sym} -600 -100 0 0 {name=p16 lab=TAPN}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=VBN}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=VCC}
 C {iopin.sym} -600 -160 0 0 {name=p13 lab=VDD}
@@ -22,16 +24,10 @@ C {iopin.sym} -600 -140 0 0 {name=p14 lab=GND}
 T {shared loads, 100 Ohm} -120 -1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=RLP w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -1230 0 0 {name=l1 lab=VCC}
-C {lab_pin.sym} 0 -1170 0 0 {name=l2 lab=peak_p}
+C {lab_pin.sym} 0 -1170 0 0 {name=l2 lab=TAPP}
 C {sg13g2_pr/rppd.sym} 200 -1200 0 0 {name=RLN w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1230 0 0 {name=l3 lab=VCC}
-C {lab_pin.sym} 200 -1170 0 0 {name=l4 lab=peak_n}
-C {sg13g2_pr/cap_cpara.sym} 400 -1200 0 0 {name=CWP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 -1230 0 0 {name=l5 lab=OUTP}
-C {lab_pin.sym} 400 -1170 0 0 {name=l6 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 600 -1200 0 0 {name=CWN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 600 -1230 0 0 {name=l7 lab=OUTN}
-C {lab_pin.sym} 600 -1170 0 0 {name=l8 lab=GND}
+C {lab_pin.sym} 200 -1170 0 0 {name=l4 lab=TAPN}
 T {drop 0.2k V at both codes 31, the outbuf DC level} -120 -1140 0 0 0.2 0.2 {}
 T {lower-pair base bias, VBE + 0.45 V from VCC} 1000 -1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 -1200 0 0 {name=RBT w=1e-6 l=22.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -69,12 +65,6 @@ C {lab_pin.sym} 400 30 0 0 {name=l28 lab=base_ip}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RFIN w=1e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l29 lab=lower_bias}
 C {lab_pin.sym} 600 30 0 0 {name=l30 lab=base_in}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CWIP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l31 lab=base_ip}
-C {lab_pin.sym} 800 30 0 0 {name=l32 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l33 lab=base_in}
-C {lab_pin.sym} 1000 30 0 0 {name=l34 lab=GND}
 T {870 fF coupling, 1.6 kOhm feed, 1.4 ns} -120 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QI1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 270 0 0 {name=l35 lab=quad_emitter_ip}
@@ -86,9 +76,6 @@ C {lab_pin.sym} 220 270 0 0 {name=l39 lab=quad_emitter_in}
 C {lab_pin.sym} 180 300 0 0 {name=l40 lab=base_in}
 C {lab_pin.sym} 220 330 0 0 {name=l41 lab=degeneration_i2}
 C {lab_pin.sym} 220 300 0 0 {name=l42 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CWIT model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=l43 lab=TAILI}
-C {lab_pin.sym} 800 330 0 0 {name=l44 lab=GND}
 T {lower pair Nx=4 for low base resistance} -120 360 0 0 0.2 0.2 {}
 T {10 Ohm degeneration for low-range IIP3} 360 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QI3 model=npn13G2 spiceprefix=X Nx=1}
@@ -111,12 +98,6 @@ C {lab_pin.sym} 620 570 0 0 {name=l57 lab=OUTN}
 C {lab_pin.sym} 580 600 0 0 {name=l58 lab=invert_i}
 C {lab_pin.sym} 620 630 0 0 {name=l59 lab=quad_emitter_in}
 C {lab_pin.sym} 620 600 0 0 {name=l60 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=CWIEP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l61 lab=quad_emitter_ip}
-C {lab_pin.sym} 800 630 0 0 {name=l62 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=CWIEN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l63 lab=quad_emitter_in}
-C {lab_pin.sym} 1000 630 0 0 {name=l64 lab=GND}
 T {polarity quad} -120 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RUIP w=1e-6 l=6.85e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l65 lab=VCC}
@@ -217,12 +198,6 @@ C {lab_pin.sym} 400 1430 0 0 {name=l130 lab=base_qp}
 C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RFQN w=1e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1370 0 0 {name=l131 lab=lower_bias}
 C {lab_pin.sym} 600 1430 0 0 {name=l132 lab=base_qn}
-C {sg13g2_pr/cap_cpara.sym} 800 1400 0 0 {name=CWQP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 1370 0 0 {name=l133 lab=base_qp}
-C {lab_pin.sym} 800 1430 0 0 {name=l134 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1000 1400 0 0 {name=CWQN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 1370 0 0 {name=l135 lab=base_qn}
-C {lab_pin.sym} 1000 1430 0 0 {name=l136 lab=GND}
 T {870 fF coupling, 1.6 kOhm feed, 1.4 ns} -120 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1700 0 0 {name=QQ1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 1670 0 0 {name=l137 lab=quad_emitter_qp}
@@ -234,9 +209,6 @@ C {lab_pin.sym} 220 1670 0 0 {name=l141 lab=quad_emitter_qn}
 C {lab_pin.sym} 180 1700 0 0 {name=l142 lab=base_qn}
 C {lab_pin.sym} 220 1730 0 0 {name=l143 lab=degeneration_q2}
 C {lab_pin.sym} 220 1700 0 0 {name=l144 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 800 1700 0 0 {name=CWQT model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 0 {name=l145 lab=TAILQ}
-C {lab_pin.sym} 800 1730 0 0 {name=l146 lab=GND}
 T {lower pair Nx=4 for low base resistance} -120 1760 0 0 0.2 0.2 {}
 T {10 Ohm degeneration for low-range IIP3} 360 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 2000 0 0 {name=QQ3 model=npn13G2 spiceprefix=X Nx=1}
@@ -259,12 +231,6 @@ C {lab_pin.sym} 620 1970 0 0 {name=l159 lab=OUTN}
 C {lab_pin.sym} 580 2000 0 0 {name=l160 lab=invert_q}
 C {lab_pin.sym} 620 2030 0 0 {name=l161 lab=quad_emitter_qn}
 C {lab_pin.sym} 620 2000 0 0 {name=l162 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 800 2000 0 0 {name=CWQEP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 1970 0 0 {name=l163 lab=quad_emitter_qp}
-C {lab_pin.sym} 800 2030 0 0 {name=l164 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1000 2000 0 0 {name=CWQEN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 1970 0 0 {name=l165 lab=quad_emitter_qn}
-C {lab_pin.sym} 1000 2030 0 0 {name=l166 lab=GND}
 T {polarity quad} -120 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RUQP w=1e-6 l=6.85e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l167 lab=VCC}
@@ -352,14 +318,6 @@ C {lab_pin.sym} 2580 2100 0 0 {name=l224 lab=polarity_q_bar}
 C {lab_pin.sym} 2620 2130 0 0 {name=l225 lab=GND}
 C {lab_pin.sym} 2620 2100 0 0 {name=l226 lab=GND}
 T {polarity buffers on VDD} 2360 1780 0 0 0.2 0.2 {}
-T {shunt peaking on the loads} 2360 -1320 0 0 0.2 0.2 {}
-C {coil.sym} 2400 -1200 0 0 {name=LPP l=200p q=15 spiceprefix=X}
-C {lab_pin.sym} 2400 -1230 0 0 {name=l301 lab=peak_p}
-C {lab_pin.sym} 2400 -1170 0 0 {name=l302 lab=OUTP}
-C {coil.sym} 2600 -1200 0 0 {name=LPN l=200p q=15 spiceprefix=X}
-C {lab_pin.sym} 2600 -1230 0 0 {name=l303 lab=peak_n}
-C {lab_pin.sym} 2600 -1170 0 0 {name=l304 lab=OUTN}
-T {200 pH lifts the output pole past 24 GHz} 2360 -1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=REI1 w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l311 lab=degeneration_i1}
 C {lab_pin.sym} 400 330 0 0 {name=l312 lab=TAILI}

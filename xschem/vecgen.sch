@@ -72,9 +72,6 @@ C {lab_pin.sym} 160 930 0 0 {name=p45 lab=reference_base}
 C {sg13g2_pr/cap_cmim.sym} 440 900 0 0 {name=CI1 model=cap_cmim w=17.32e-6 l=17.32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 440 870 0 0 {name=p46 lab=reference_base}
 C {lab_pin.sym} 440 930 0 0 {name=p47 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 720 900 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 720 870 0 0 {name=p48 lab=split}
-C {lab_pin.sym} 720 930 0 0 {name=p49 lab=GND}
 T {A1 single-ended to differential, 2 mA. Nx=4 and 25 Ohm degeneration for low noise} -400 1110 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 1200 0 0 {name=QA1A model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} -380 1170 0 0 {name=p50 lab=a1_n}
@@ -98,12 +95,6 @@ C {lab_pin.sym} 720 1230 0 0 {name=p63 lab=a1_n}
 C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=RA1L2 w=4e-06 l=8.846e-07 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1170 0 0 {name=p64 lab=VCC}
 C {lab_pin.sym} 1000 1230 0 0 {name=p65 lab=a1_p}
-C {sg13g2_pr/cap_cpara.sym} 1280 1200 0 0 {name=CWA11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 1170 0 0 {name=p66 lab=a1_n}
-C {lab_pin.sym} 1280 1230 0 0 {name=p67 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1560 1200 0 0 {name=CWA12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 1170 0 0 {name=p68 lab=a1_p}
-C {lab_pin.sym} 1560 1230 0 0 {name=p69 lab=GND}
 T {A1 tail, ten units with a cascode} -400 1410 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 1500 0 0 {name=QA1T model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} -380 1470 0 0 {name=p70 lab=a1_mirror}
@@ -144,12 +135,6 @@ C {lab_pin.sym} 720 1830 0 0 {name=p95 lab=a2_n}
 C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=RA2L2 w=4e-06 l=1.269e-06 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1770 0 0 {name=p96 lab=VCC}
 C {lab_pin.sym} 1000 1830 0 0 {name=p97 lab=a2_p}
-C {sg13g2_pr/cap_cpara.sym} 1280 1800 0 0 {name=CWA21 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 1770 0 0 {name=p98 lab=a2_n}
-C {lab_pin.sym} 1280 1830 0 0 {name=p99 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1560 1800 0 0 {name=CWA22 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 1770 0 0 {name=p100 lab=a2_p}
-C {lab_pin.sym} 1560 1830 0 0 {name=p101 lab=GND}
 T {A2 tail, ten units with a cascode} -400 2010 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 2100 0 0 {name=QA2T model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} -380 2070 0 0 {name=p102 lab=a2_mirror}
@@ -191,10 +176,10 @@ C {lab_pin.sym} -100 2670 0 0 {name=p126 lab=a3_p}
 C {lab_pin.sym} -140 2700 0 0 {name=p127 lab=a3_base_b}
 C {lab_pin.sym} -100 2730 0 0 {name=p128 lab=a3_emitter_b}
 C {lab_pin.sym} -100 2700 0 0 {name=p129 lab=GND}
-C {sg13g2_pr/rppd.sym} 160 2700 0 0 {name=RA3E1 w=1.2e-05 l=4.231e-07 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 2700 0 0 {name=RA3E1 w=13.33e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 2670 0 0 {name=p130 lab=a3_emitter_a}
 C {lab_pin.sym} 160 2730 0 0 {name=p131 lab=a3_tail}
-C {sg13g2_pr/rppd.sym} 440 2700 0 0 {name=RA3E2 w=1.2e-05 l=4.231e-07 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 2700 0 0 {name=RA3E2 w=13.33e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 2670 0 0 {name=p132 lab=a3_emitter_b}
 C {lab_pin.sym} 440 2730 0 0 {name=p133 lab=a3_tail}
 C {sg13g2_pr/rppd.sym} 720 2700 0 0 {name=RA3L1 w=4e-06 l=5.885e-06 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -209,12 +194,6 @@ C {lab_pin.sym} 1280 2730 0 0 {name=p139 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1560 2700 0 0 {name=CA32 model=cap_cmim w=7.746e-06 l=7.746e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 2670 0 0 {name=p140 lab=a3_p}
 C {lab_pin.sym} 1560 2730 0 0 {name=p141 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1840 2700 0 0 {name=CWA31 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1840 2670 0 0 {name=p142 lab=a3_n}
-C {lab_pin.sym} 1840 2730 0 0 {name=p143 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2120 2700 0 0 {name=CWA32 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2120 2670 0 0 {name=p144 lab=a3_p}
-C {lab_pin.sym} 2120 2730 0 0 {name=p145 lab=GND}
 T {A3 tail} -400 2910 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 3000 0 0 {name=QA3T model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} -380 2970 0 0 {name=p146 lab=a3_mirror}
@@ -266,18 +245,6 @@ C {lab_pin.sym} 460 3570 0 0 {name=p178 lab=VCC}
 C {lab_pin.sym} 420 3600 0 0 {name=p179 lab=vqn_base}
 C {lab_pin.sym} 460 3630 0 0 {name=p180 lab=VQN}
 C {lab_pin.sym} 460 3600 0 0 {name=p181 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 720 3600 0 0 {name=CWVIP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 720 3570 0 0 {name=p182 lab=VIP}
-C {lab_pin.sym} 720 3630 0 0 {name=p183 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1000 3600 0 0 {name=CWVIN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 3570 0 0 {name=p184 lab=VIN}
-C {lab_pin.sym} 1000 3630 0 0 {name=p185 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1280 3600 0 0 {name=CWVQP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 3570 0 0 {name=p186 lab=VQP}
-C {lab_pin.sym} 1280 3630 0 0 {name=p187 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1560 3600 0 0 {name=CWVQN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 3570 0 0 {name=p188 lab=VQN}
-C {lab_pin.sym} 1560 3630 0 0 {name=p189 lab=GND}
 T {VIP current source, five units with a cascode. 150 Ohm ahead of the cascode hides its drain capacitance from the output} -400 3810 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 3900 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} -380 3870 0 0 {name=p190 lab=vip_mirror}
@@ -287,7 +254,7 @@ C {lab_pin.sym} -380 3900 0 0 {name=p193 lab=GND}
 C {sg13g2_pr/rppd.sym} -120 3900 0 0 {name=RS11 w=5e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 3870 0 0 {name=p194 lab=vip_mirror_emitter}
 C {lab_pin.sym} -120 3930 0 0 {name=p195 lab=GND}
-C {sg13g2_pr/rppd.sym} 160 3900 0 0 {name=RS13 w=1e-06 l=4e-07 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 3900 0 0 {name=RS13 w=1.15e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 3870 0 0 {name=p196 lab=VIP}
 C {lab_pin.sym} 160 3930 0 0 {name=p197 lab=vip_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 3900 0 0 {name=MS1 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -307,7 +274,7 @@ C {lab_pin.sym} -380 4200 0 0 {name=p207 lab=GND}
 C {sg13g2_pr/rppd.sym} -120 4200 0 0 {name=RS21 w=5e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 4170 0 0 {name=p208 lab=vin_mirror_emitter}
 C {lab_pin.sym} -120 4230 0 0 {name=p209 lab=GND}
-C {sg13g2_pr/rppd.sym} 160 4200 0 0 {name=RS23 w=1e-06 l=4e-07 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 4200 0 0 {name=RS23 w=1.15e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 4170 0 0 {name=p210 lab=VIN}
 C {lab_pin.sym} 160 4230 0 0 {name=p211 lab=vin_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 4200 0 0 {name=MS2 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -327,7 +294,7 @@ C {lab_pin.sym} -380 4500 0 0 {name=p221 lab=GND}
 C {sg13g2_pr/rppd.sym} -120 4500 0 0 {name=RS31 w=5e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 4470 0 0 {name=p222 lab=vqp_mirror_emitter}
 C {lab_pin.sym} -120 4530 0 0 {name=p223 lab=GND}
-C {sg13g2_pr/rppd.sym} 160 4500 0 0 {name=RS33 w=1e-06 l=4e-07 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 4500 0 0 {name=RS33 w=1.15e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 4470 0 0 {name=p224 lab=VQP}
 C {lab_pin.sym} 160 4530 0 0 {name=p225 lab=vqp_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 4500 0 0 {name=MS3 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -347,7 +314,7 @@ C {lab_pin.sym} -380 4800 0 0 {name=p235 lab=GND}
 C {sg13g2_pr/rppd.sym} -120 4800 0 0 {name=RS41 w=5e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 4770 0 0 {name=p236 lab=vqn_mirror_emitter}
 C {lab_pin.sym} -120 4830 0 0 {name=p237 lab=GND}
-C {sg13g2_pr/rppd.sym} 160 4800 0 0 {name=RS43 w=1e-06 l=4e-07 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 4800 0 0 {name=RS43 w=1.15e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 4770 0 0 {name=p238 lab=VQN}
 C {lab_pin.sym} 160 4830 0 0 {name=p239 lab=vqn_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 4800 0 0 {name=MS4 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
