@@ -14,7 +14,7 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
-.PHONY: all netlists rtl layout run check test signoff clean
+.PHONY: all netlists rtl layout run check test signoff crossings clean
 
 all: netlists rtl layout
 
@@ -57,6 +57,13 @@ signoff: all
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: all test signoff
+
+# block benches once at the crossings of bench/crossings.toml, outside CI
+CROSSINGS = ss_cold_high,ff_hot_low,ff_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs
+BLOCK_BENCHES = lna_ac vecgen_ac modulator_ac outbuf_ac dac5_dc bias_dc bias_loop
+crossings: all
+	signoff sim bench/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim bench/crossings.toml stress --corner ff_hot_high,ff_hot_low,ss_cold_high --out build/crossings/stress
 
 clean:
 	rm -rf build

@@ -56,7 +56,7 @@ vdd vdd 0 {vdd_lv}
 
 * references and bias cell
 xref ibias iref vcc vdd 0 bench_references
-xb ibias iref vbn vgdac vcc vdd 0 bias
+xb ibias iref vbn vgdac vcc 0 bias
 
 * loads on VBN, collectors held at 1.2 V
 vload coll 0 1.2
@@ -72,7 +72,7 @@ rbias_off vcc_off ibias_off 1meg
 cbias_off vcc_off ibias_off 0.5p
 rref_off vdd iref_off 1meg
 cref_off vdd iref_off 0.5p
-xb_off ibias_off iref_off vbn_off vgdac_off vcc_off vdd 0 bias
+xb_off ibias_off iref_off vbn_off vgdac_off vcc_off 0 bias
 vload_off coll_off 0 1.2
 xload_off vbn_off coll_off 0 mirror_load
 

@@ -45,13 +45,19 @@ xbuffer_q3 q3 drive_q3 vdd 0 sg13g2_buf_1
 xbuffer_q4 q4 drive_q4 vdd 0 sg13g2_buf_1
 xbuffer_qpol qpol drive_qpol vdd 0 sg13g2_buf_1
 
-* Both tails run through the modulator's shared loads, so their mean drop stands for the sum of
-* the two tail currents. The table steps both codes together to make every step a large one.
+* Each tail current is read on its own as the mean drop across its two 10 Ohm emitter resistors,
+* so that one tail's settling cannot hide behind the other's. The table steps both codes together
+* to make every step a large one.
+* trapezoidal integration rings from point to point by about 8 uV on the 10 Ohm drops, which is
+* 2 % of a code-1 tail; gear damps it
+.options method=gear
 .control
-save v(vcc) v(xdut.mod_p) v(xdut.mod_n)
+save v(xdut.tail_i) v(xdut.tail_q) v(xdut.xmodulator.degeneration_i1) v(xdut.xmodulator.degeneration_i2)
++ v(xdut.xmodulator.degeneration_q1) v(xdut.xmodulator.degeneration_q2)
 tran 0.1n 1.7u 0 0.5n
-let drop = v(vcc) - (v(xdut.mod_p) + v(xdut.mod_n))/2
+let drop_i = (v(xdut.xmodulator.degeneration_i1) + v(xdut.xmodulator.degeneration_i2))/2 - v(xdut.tail_i)
+let drop_q = (v(xdut.xmodulator.degeneration_q1) + v(xdut.xmodulator.degeneration_q2))/2 - v(xdut.tail_q)
 set wr_singlescale
-wrdata settle.dat drop
+wrdata settle.dat drop_i drop_q
 .endc
 .end

@@ -17,15 +17,18 @@ from tamebeam import measure  # noqa: E402
 def main() -> int:
     path = Path(os.environ["SIGNOFF_DIR"]) / "settle.dat"
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2:
-        raise measure.MeasurementError(f"{path.name}: expected 2 columns, got {data.shape[1]}")
+    if data.shape[1] != 3:
+        raise measure.MeasurementError(f"{path.name}: expected 3 columns, got {data.shape[1]}")
     _, starts = decoder_stimulus.schedule(decoder_cosim_stimulus.table(), decoder_cosim_stimulus.states(),
                                           decoder_cosim_stimulus.CYCLES_PER_STATE)
     edges = [start + decoder_stimulus.PERIOD / 2 for start in starts.values()]
-    times = measure.settle_times(data[:, 0], data[:, 1], edges, tolerance=0.01)
-    worst = int(np.argmax(times))
-    print(f"slowest step: the edge at {edges[worst] * 1e9:.1f} ns")
-    print(f"settle_ns = {times[worst] * 1e9:.3f}")
+    slowest = []
+    for column, tail in ((1, "I"), (2, "Q")):
+        times = measure.settle_times(data[:, 0], data[:, column], edges, tolerance=0.01)
+        worst = int(np.argmax(times))
+        print(f"tail {tail}: slowest step at the edge at {edges[worst] * 1e9:.1f} ns, {times[worst] * 1e9:.3f} ns")
+        slowest.append(times[worst])
+    print(f"settle_ns = {max(slowest) * 1e9:.3f}")
     return 0
 
 

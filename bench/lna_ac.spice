@@ -30,7 +30,7 @@ vdd vdd 0 {vdd_lv}
 
 * high range copy
 xref_high ibias_high iref_high vcc_high vdd 0 bench_references
-xb_high ibias_high iref_high vbn_high vgdac_high vcc_high vdd 0 bias
+xb_high ibias_high iref_high vbn_high vgdac_high vcc_high 0 bias
 vs_high source_high 0 dc 0 ac 2
 rs_high source_high rfin_high 50
 xpad_high rfin_high 0 cparasitic c=40f
@@ -39,7 +39,7 @@ xload_high rfout_high vbn_high vgdac_high vcc_high vdd 0 lna_load
 
 * low range copy, which also takes the -15 dBm tone (EMF 112.5 mV peak)
 xref_low ibias_low iref_low vcc_low vdd 0 bench_references
-xb_low ibias_low iref_low vbn_low vgdac_low vcc_low vdd 0 bias
+xb_low ibias_low iref_low vbn_low vgdac_low vcc_low 0 bias
 vs_low source_low 0 dc 0 ac 2 sin(0 0.1125 24.1e9 0.1n)
 rs_low source_low rfin_low 50
 xpad_low rfin_low 0 cparasitic c=40f
@@ -50,7 +50,7 @@ xload_low rfout_low vbn_low vgdac_low vcc_low vdd 0 lna_load
 vcc_off vcc_off 0 {vdd}
 voff_enable off_enable 0 0
 xref_off ibias_off iref_off vcc_off vdd 0 off_enable bench_references_gated
-xb_off ibias_off iref_off vbn_off vgdac_off vcc_off vdd 0 bias
+xb_off ibias_off iref_off vbn_off vgdac_off vcc_off 0 bias
 rs_off rfin_off 0 50
 xpad_off rfin_off 0 cparasitic c=40f
 x3 rfin_off rfout_off vdd vbn_off vcc_off vdd 0 lna

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd_lv}
 
 * references and bias cell
 xref ibias iref vcc vdd 0 bench_references
-xb ibias iref vbn vgdac vcc vdd 0 bias
+xb ibias iref vbn vgdac vcc 0 bias
 
 * codes as voltages, bits decoded from them and fed through 100 Ohm
 vcode_i code_i 0 31
@@ -87,7 +87,7 @@ rbias_off vcc_up ibias_off 1meg
 cbias_off vcc_up ibias_off 0.5p
 rref_off vdd iref_off 1meg
 cref_off vdd iref_off 0.5p
-xb_off ibias_off iref_off vbn_off vgdac_off vcc_up vdd 0 bias
+xb_off ibias_off iref_off vbn_off vgdac_off vcc_up 0 bias
 xdi_off 0 0 0 0 0 taili_off vgdac_off vdd 0 dac5
 xdq_off 0 0 0 0 0 tailq_off vgdac_off vdd 0 dac5
 rin_off1 vip_off 0 50

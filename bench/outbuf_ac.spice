@@ -8,7 +8,7 @@ vdd vdd 0 {vdd_lv}
 
 * bias cell on the bench references
 xref ibias iref vcc vdd 0 bench_references
-xbias ibias iref vbn vgdac vcc vdd 0 bias
+xbias ibias iref vbn vgdac vcc 0 bias
 
 * modulator stand-in at full code: 70 Ohm rppd loads carrying 2.86 mA PTAT each, so the inputs sit
 * at VCC - 0.2k V, driven differentially by a Norton source
@@ -37,7 +37,7 @@ rbias_off vcc_off ibias_off 1meg
 cbias_off vcc_off ibias_off 0.5p
 rref_off vdd iref_off 1meg
 cref_off vdd iref_off 0.5p
-xbias_off ibias_off iref_off vbn_off vgdac_off vcc_off vdd 0 bias
+xbias_off ibias_off iref_off vbn_off vgdac_off vcc_off 0 bias
 xloadp_off vcc_off inp_off 0 rppd w=10e-6 l=2.423e-6 m=1 b=0
 xloadn_off vcc_off inn_off 0 rppd w=10e-6 l=2.423e-6 m=1 b=0
 xoff inp_off inn_off outp_off outn_off vbn_off vcc_off 0 outbuf

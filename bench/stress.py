@@ -1,4 +1,4 @@
-"""stress: power-up with the references late, codes 0/0 and 31/31, then large tones in both ranges.
+"""stress: power-up with the references late, codes 0/0 and 31/31, both polarities, then large tones in both ranges.
 
 Every HBT's collector-emitter voltage and every low-voltage MOS terminal pair is watched over
 the whole run."""
@@ -23,6 +23,7 @@ RAMP = 20 * NS
 # the beta-helper brings VBN up within about 100 ns of the references; the rest is margin
 REFERENCES_ON, REFERENCES_RAMP = 40 * NS, 20 * NS
 FULL_CODE_AT = 600 * NS
+POLARITY_AT = 640 * NS
 LOW_RANGE_AT = 700 * NS
 LOW_TONE = (720 * NS, 722.5 * NS, -15.0)
 HIGH_RANGE_AT = 760 * NS
@@ -70,12 +71,15 @@ def main() -> int:
     if "bench_references_gated" not in body:
         raise BenchError("the bench's supply lines were not found to sequence")
 
-    sources = [step_source("vrange", "range", [(0, level), (LOW_RANGE_AT, 0), (HIGH_RANGE_AT, level)])]
+    # the decoder's levels reach RANGE and the bits through the kit's buffers, as in the product
+    sources = [step_source("vrange", "drive_range", [(0, level), (LOW_RANGE_AT, 0), (HIGH_RANGE_AT, level)])]
     for bit in BITS:
         if bit.endswith("pol"):
-            sources.append(f"v{bit} {bit} 0 dc 0")
+            sources.append(step_source(f"v{bit}", f"drive_{bit}", [(0, 0), (POLARITY_AT, level)]))
         else:
-            sources.append(step_source(f"v{bit}", bit, [(0, 0), (FULL_CODE_AT, level)]))
+            sources.append(step_source(f"v{bit}", f"drive_{bit}", [(0, 0), (FULL_CODE_AT, level)]))
+    for pin in ["range"] + BITS:
+        sources.append(f"xbuffer_{pin} {pin} drive_{pin} vdd 0 sg13g2_buf_1")
 
     top = ["rfin", "outp", "outn", "range"] + BITS + ["ibias", "iref", "vcc", "vdd", "0"]
     devices = channel_devices(here["netlist"], ROOT / "spice" / "tamebeam_channel.spice", top)

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd_lv}
 
 * bias cell on the bench references
 xref ibias iref vcc vdd 0 bench_references
-xbias ibias iref vbn vgdac vcc vdd 0 bias
+xbias ibias iref vbn vgdac vcc 0 bias
 
 * lna output stand-in, 50 Ohm at the VCC level of RFOUT
 vsig source 0 dc {vdd} ac 1
@@ -31,7 +31,7 @@ rbias_off vcc_off ibias_off 1meg
 cbias_off vcc_off ibias_off 0.5p
 rref_off vdd iref_off 1meg
 cref_off vdd iref_off 0.5p
-xbias_off ibias_off iref_off vbn_off vgdac_off vcc_off vdd 0 bias
+xbias_off ibias_off iref_off vbn_off vgdac_off vcc_off 0 bias
 rsig_off vcc_off in_off 50
 xoff in_off vip_off vin_off vqp_off vqn_off vbn_off vcc_off 0 vecgen
 cvip_off vip_off 0 30f

@@ -2,7 +2,7 @@
 .subckt tamebeam_channel rfin outp outn range i0 i1 i2 i3 i4 ipol q0 q1 q2 q3 q4 qpol ibias iref vcc vdd gnd
 
 * references
-xbias ibias iref vbn vgdac vcc vdd gnd bias
+xbias ibias iref vbn vgdac vcc gnd bias
 
 * RF path
 xlna rfin rfout range vbn vcc vdd gnd lna

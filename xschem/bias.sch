@@ -10,7 +10,6 @@ C {iopin.sym} -600 -380 0 0 {name=p2 lab=IREF}
 C {iopin.sym} -600 -360 0 0 {name=p3 lab=VBN}
 C {iopin.sym} -600 -340 0 0 {name=p4 lab=VGDAC}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=VCC}
-C {iopin.sym} -600 -300 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=GND}
 T {VBN reference leg} -120 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}

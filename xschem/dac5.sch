@@ -17,12 +17,12 @@ C {iopin.sym} -600 -240 0 0 {name=p9 lab=GND}
 T {bit drivers on VDD} -100 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPA0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 0 {name=l1 lab=bit_bar0}
-C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=B0}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=bit_in0}
 C {lab_pin.sym} 20 -630 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MNA0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l5 lab=bit_bar0}
-C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=B0}
+C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=bit_in0}
 C {lab_pin.sym} 20 -370 0 0 {name=l7 lab=GND}
 C {lab_pin.sym} 20 -400 0 0 {name=l8 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MPB0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -37,12 +37,12 @@ C {lab_pin.sym} 220 -370 0 0 {name=l15 lab=GND}
 C {lab_pin.sym} 220 -400 0 0 {name=l16 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPA1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -570 0 0 {name=l17 lab=bit_bar1}
-C {lab_pin.sym} 380 -600 0 0 {name=l18 lab=B1}
+C {lab_pin.sym} 380 -600 0 0 {name=l18 lab=bit_in1}
 C {lab_pin.sym} 420 -630 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 420 -600 0 0 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MNA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l21 lab=bit_bar1}
-C {lab_pin.sym} 380 -400 0 0 {name=l22 lab=B1}
+C {lab_pin.sym} 380 -400 0 0 {name=l22 lab=bit_in1}
 C {lab_pin.sym} 420 -370 0 0 {name=l23 lab=GND}
 C {lab_pin.sym} 420 -400 0 0 {name=l24 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MPB1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -57,12 +57,12 @@ C {lab_pin.sym} 620 -370 0 0 {name=l31 lab=GND}
 C {lab_pin.sym} 620 -400 0 0 {name=l32 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MPA2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -570 0 0 {name=l33 lab=bit_bar2}
-C {lab_pin.sym} 780 -600 0 0 {name=l34 lab=B2}
+C {lab_pin.sym} 780 -600 0 0 {name=l34 lab=bit_in2}
 C {lab_pin.sym} 820 -630 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 820 -600 0 0 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MNA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 0 {name=l37 lab=bit_bar2}
-C {lab_pin.sym} 780 -400 0 0 {name=l38 lab=B2}
+C {lab_pin.sym} 780 -400 0 0 {name=l38 lab=bit_in2}
 C {lab_pin.sym} 820 -370 0 0 {name=l39 lab=GND}
 C {lab_pin.sym} 820 -400 0 0 {name=l40 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -77,12 +77,12 @@ C {lab_pin.sym} 1020 -370 0 0 {name=l47 lab=GND}
 C {lab_pin.sym} 1020 -400 0 0 {name=l48 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPA3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -570 0 0 {name=l49 lab=bit_bar3}
-C {lab_pin.sym} 1180 -600 0 0 {name=l50 lab=B3}
+C {lab_pin.sym} 1180 -600 0 0 {name=l50 lab=bit_in3}
 C {lab_pin.sym} 1220 -630 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 1220 -600 0 0 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MNA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 0 {name=l53 lab=bit_bar3}
-C {lab_pin.sym} 1180 -400 0 0 {name=l54 lab=B3}
+C {lab_pin.sym} 1180 -400 0 0 {name=l54 lab=bit_in3}
 C {lab_pin.sym} 1220 -370 0 0 {name=l55 lab=GND}
 C {lab_pin.sym} 1220 -400 0 0 {name=l56 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MPB3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -97,12 +97,12 @@ C {lab_pin.sym} 1420 -370 0 0 {name=l63 lab=GND}
 C {lab_pin.sym} 1420 -400 0 0 {name=l64 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MPA4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -570 0 0 {name=l65 lab=bit_bar4}
-C {lab_pin.sym} 1580 -600 0 0 {name=l66 lab=B4}
+C {lab_pin.sym} 1580 -600 0 0 {name=l66 lab=bit_in4}
 C {lab_pin.sym} 1620 -630 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 1620 -600 0 0 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=MNA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 0 {name=l69 lab=bit_bar4}
-C {lab_pin.sym} 1580 -400 0 0 {name=l70 lab=B4}
+C {lab_pin.sym} 1580 -400 0 0 {name=l70 lab=bit_in4}
 C {lab_pin.sym} 1620 -370 0 0 {name=l71 lab=GND}
 C {lab_pin.sym} 1620 -400 0 0 {name=l72 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MPB4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -334,3 +334,19 @@ C {lab_pin.sym} 3020 1570 0 0 {name=l249 lab=steer4}
 C {lab_pin.sym} 2980 1600 0 0 {name=l250 lab=VGDAC}
 C {lab_pin.sym} 3020 1630 0 0 {name=l251 lab=GND}
 C {lab_pin.sym} 3020 1600 0 0 {name=l252 lab=GND}
+T {20 kOhm into each bit input slows the buffer's edge, so the inverters' Miller kicks stay inside the 1.32 V of the lv devices at 1.26 V} -400 -1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -400 -1000 0 0 {name=RIN0 w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -1030 0 0 {name=prin0a lab=B0}
+C {lab_pin.sym} -400 -970 0 0 {name=prin0b lab=bit_in0}
+C {sg13g2_pr/rppd.sym} -120 -1000 0 0 {name=RIN1 w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -120 -1030 0 0 {name=prin1a lab=B1}
+C {lab_pin.sym} -120 -970 0 0 {name=prin1b lab=bit_in1}
+C {sg13g2_pr/rppd.sym} 160 -1000 0 0 {name=RIN2 w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 -1030 0 0 {name=prin2a lab=B2}
+C {lab_pin.sym} 160 -970 0 0 {name=prin2b lab=bit_in2}
+C {sg13g2_pr/rppd.sym} 440 -1000 0 0 {name=RIN3 w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 -1030 0 0 {name=prin3a lab=B3}
+C {lab_pin.sym} 440 -970 0 0 {name=prin3b lab=bit_in3}
+C {sg13g2_pr/rppd.sym} 720 -1000 0 0 {name=RIN4 w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 -1030 0 0 {name=prin4a lab=B4}
+C {lab_pin.sym} 720 -970 0 0 {name=prin4b lab=bit_in4}

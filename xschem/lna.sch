@@ -12,15 +12,9 @@ C {iopin.sym} -600 -340 0 0 {name=p4 lab=VBN}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=VCC}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=GND}
-T {Q1 common base, about 0.75 mA PTAT for the match} -400 -90 0 0 0.3 0.3 {}
 C {coil.sym} -400 0 0 0 {name=LE l=800p q=15}
 C {lab_pin.sym} -400 -30 0 0 {name=p10 lab=RFIN}
 C {lab_pin.sym} -400 30 0 0 {name=p11 lab=GND}
-C {sg13g2_pr/npn13G2.sym} -120 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} -100 -30 0 0 {name=p12 lab=q1_collector}
-C {lab_pin.sym} -140 0 0 0 {name=p13 lab=q1_base}
-C {lab_pin.sym} -100 30 0 0 {name=p14 lab=RFIN}
-C {lab_pin.sym} -100 0 0 0 {name=p15 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 -30 0 0 {name=p16 lab=q1_base}
 C {lab_pin.sym} 160 30 0 0 {name=p17 lab=GND}
@@ -52,24 +46,19 @@ C {lab_pin.sym} -120 630 0 0 {name=p33 lab=follower_gate}
 C {sg13g2_pr/cap_cmim.sym} 160 600 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 570 0 0 {name=p34 lab=follower_gate}
 C {lab_pin.sym} 160 630 0 0 {name=p35 lab=GND}
-T {replica stack at 75 uA, R12 copies the DC loss of LE} -400 810 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 900 0 0 {name=M13 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica stack at half of Q1's current, R12 copies the DC loss of LE} -400 810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 900 0 0 {name=M13 l=0.45u w=100u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 870 0 0 {name=p36 lab=stack_top}
 C {lab_pin.sym} -420 900 0 0 {name=p37 lab=stack_top}
 C {lab_pin.sym} -380 930 0 0 {name=p38 lab=stack_middle}
 C {lab_pin.sym} -380 900 0 0 {name=p39 lab=GND}
-C {sg13g2_pr/rppd.sym} -120 900 0 0 {name=R4 w=1e-6 l=6.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -120 900 0 0 {name=R4 w=5e-6 l=6.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 870 0 0 {name=p40 lab=stack_middle}
 C {lab_pin.sym} -120 930 0 0 {name=p41 lab=q1_reference}
-C {sg13g2_pr/npn13G2.sym} 160 900 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 180 870 0 0 {name=p42 lab=q1_reference}
-C {lab_pin.sym} 140 900 0 0 {name=p43 lab=q1_replica_base}
-C {lab_pin.sym} 180 930 0 0 {name=p44 lab=q1_replica_emitter}
-C {lab_pin.sym} 180 900 0 0 {name=p45 lab=GND}
-C {sg13g2_pr/rppd.sym} 440 900 0 0 {name=R5 w=1e-6 l=16.3e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 900 0 0 {name=R5 w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 870 0 0 {name=p46 lab=q1_reference}
 C {lab_pin.sym} 440 930 0 0 {name=p47 lab=q1_replica_base}
-C {sg13g2_pr/rppd.sym} 720 900 0 0 {name=R12 w=5e-6 l=1.3e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 900 0 0 {name=R12 w=10e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 870 0 0 {name=p48 lab=q1_replica_emitter}
 C {lab_pin.sym} 720 930 0 0 {name=p49 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -194,7 +183,7 @@ C {lab_pin.sym} -380 2970 0 0 {name=p128 lab=VCC}
 C {lab_pin.sym} -420 3000 0 0 {name=p129 lab=mirror_gate}
 C {lab_pin.sym} -380 3030 0 0 {name=p130 lab=mirror_gate}
 C {lab_pin.sym} -380 3000 0 0 {name=p131 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} -120 3000 0 0 {name=M2 l=1u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -120 3000 0 0 {name=M2 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 2970 0 0 {name=p132 lab=VCC}
 C {lab_pin.sym} -140 3000 0 0 {name=p133 lab=mirror_gate}
 C {lab_pin.sym} -100 3030 0 0 {name=p134 lab=stack_top}
@@ -217,17 +206,17 @@ C {lab_pin.sym} 740 3000 0 0 {name=p147 lab=VCC}
 T {RANGE level shifter} -400 3210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 3300 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 3270 0 0 {name=p148 lab=VDD}
-C {lab_pin.sym} -420 3300 0 0 {name=p149 lab=RANGE}
+C {lab_pin.sym} -420 3300 0 0 {name=p149 lab=range_in}
 C {lab_pin.sym} -380 3330 0 0 {name=p150 lab=range_low}
 C {lab_pin.sym} -380 3300 0 0 {name=p151 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 3300 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 3270 0 0 {name=p152 lab=range_low}
-C {lab_pin.sym} -140 3300 0 0 {name=p153 lab=RANGE}
+C {lab_pin.sym} -140 3300 0 0 {name=p153 lab=range_in}
 C {lab_pin.sym} -100 3330 0 0 {name=p154 lab=GND}
 C {lab_pin.sym} -100 3300 0 0 {name=p155 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 3300 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 3270 0 0 {name=p156 lab=switch_gate}
-C {lab_pin.sym} 140 3300 0 0 {name=p157 lab=RANGE}
+C {lab_pin.sym} 140 3300 0 0 {name=p157 lab=range_in}
 C {lab_pin.sym} 180 3330 0 0 {name=p158 lab=GND}
 C {lab_pin.sym} 180 3300 0 0 {name=p159 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 3300 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -245,3 +234,84 @@ C {lab_pin.sym} 1020 3270 0 0 {name=p168 lab=VCC}
 C {lab_pin.sym} 980 3300 0 0 {name=p169 lab=switch_gate}
 C {lab_pin.sym} 1020 3330 0 0 {name=p170 lab=switch_gate_b}
 C {lab_pin.sym} 1020 3300 0 0 {name=p171 lab=VCC}
+T {Q1 common base, about 0.8 mA PTAT for the match, as ten unit HBTs. Each HBT instance draws its own area mismatch of about 10 %, so a single Q1 against a single replica moved the common-base current by 13 % (one sigma) and with it the gain and noise figure. Ten units against five replica units average it down} -400 3510 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} -400 3600 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -380 3570 0 0 {name=pq1u0c lab=q1_collector}
+C {lab_pin.sym} -420 3600 0 0 {name=pq1u0b lab=q1_base}
+C {lab_pin.sym} -380 3630 0 0 {name=pq1u0e lab=RFIN}
+C {lab_pin.sym} -380 3600 0 0 {name=pq1u0s lab=GND}
+C {sg13g2_pr/npn13G2.sym} -120 3600 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -100 3570 0 0 {name=pq1u1c lab=q1_collector}
+C {lab_pin.sym} -140 3600 0 0 {name=pq1u1b lab=q1_base}
+C {lab_pin.sym} -100 3630 0 0 {name=pq1u1e lab=RFIN}
+C {lab_pin.sym} -100 3600 0 0 {name=pq1u1s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 160 3600 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 180 3570 0 0 {name=pq1u2c lab=q1_collector}
+C {lab_pin.sym} 140 3600 0 0 {name=pq1u2b lab=q1_base}
+C {lab_pin.sym} 180 3630 0 0 {name=pq1u2e lab=RFIN}
+C {lab_pin.sym} 180 3600 0 0 {name=pq1u2s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 440 3600 0 0 {name=Q1D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 460 3570 0 0 {name=pq1u3c lab=q1_collector}
+C {lab_pin.sym} 420 3600 0 0 {name=pq1u3b lab=q1_base}
+C {lab_pin.sym} 460 3630 0 0 {name=pq1u3e lab=RFIN}
+C {lab_pin.sym} 460 3600 0 0 {name=pq1u3s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 720 3600 0 0 {name=Q1E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 740 3570 0 0 {name=pq1u4c lab=q1_collector}
+C {lab_pin.sym} 700 3600 0 0 {name=pq1u4b lab=q1_base}
+C {lab_pin.sym} 740 3630 0 0 {name=pq1u4e lab=RFIN}
+C {lab_pin.sym} 740 3600 0 0 {name=pq1u4s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1000 3600 0 0 {name=Q1F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 3570 0 0 {name=pq1u5c lab=q1_collector}
+C {lab_pin.sym} 980 3600 0 0 {name=pq1u5b lab=q1_base}
+C {lab_pin.sym} 1020 3630 0 0 {name=pq1u5e lab=RFIN}
+C {lab_pin.sym} 1020 3600 0 0 {name=pq1u5s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1280 3600 0 0 {name=Q1G model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1300 3570 0 0 {name=pq1u6c lab=q1_collector}
+C {lab_pin.sym} 1260 3600 0 0 {name=pq1u6b lab=q1_base}
+C {lab_pin.sym} 1300 3630 0 0 {name=pq1u6e lab=RFIN}
+C {lab_pin.sym} 1300 3600 0 0 {name=pq1u6s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1560 3600 0 0 {name=Q1H model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1580 3570 0 0 {name=pq1u7c lab=q1_collector}
+C {lab_pin.sym} 1540 3600 0 0 {name=pq1u7b lab=q1_base}
+C {lab_pin.sym} 1580 3630 0 0 {name=pq1u7e lab=RFIN}
+C {lab_pin.sym} 1580 3600 0 0 {name=pq1u7s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1840 3600 0 0 {name=Q1I model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1860 3570 0 0 {name=pq1u8c lab=q1_collector}
+C {lab_pin.sym} 1820 3600 0 0 {name=pq1u8b lab=q1_base}
+C {lab_pin.sym} 1860 3630 0 0 {name=pq1u8e lab=RFIN}
+C {lab_pin.sym} 1860 3600 0 0 {name=pq1u8s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 2120 3600 0 0 {name=Q1J model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2140 3570 0 0 {name=pq1u9c lab=q1_collector}
+C {lab_pin.sym} 2100 3600 0 0 {name=pq1u9b lab=q1_base}
+C {lab_pin.sym} 2140 3630 0 0 {name=pq1u9e lab=RFIN}
+C {lab_pin.sym} 2140 3600 0 0 {name=pq1u9s lab=GND}
+T {Q1 replica, five units at Q1's unit current} -400 3810 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} -400 3900 0 0 {name=Q6A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -380 3870 0 0 {name=pq6u0c lab=q1_reference}
+C {lab_pin.sym} -420 3900 0 0 {name=pq6u0b lab=q1_replica_base}
+C {lab_pin.sym} -380 3930 0 0 {name=pq6u0e lab=q1_replica_emitter}
+C {lab_pin.sym} -380 3900 0 0 {name=pq6u0s lab=GND}
+C {sg13g2_pr/npn13G2.sym} -120 3900 0 0 {name=Q6B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -100 3870 0 0 {name=pq6u1c lab=q1_reference}
+C {lab_pin.sym} -140 3900 0 0 {name=pq6u1b lab=q1_replica_base}
+C {lab_pin.sym} -100 3930 0 0 {name=pq6u1e lab=q1_replica_emitter}
+C {lab_pin.sym} -100 3900 0 0 {name=pq6u1s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 160 3900 0 0 {name=Q6C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 180 3870 0 0 {name=pq6u2c lab=q1_reference}
+C {lab_pin.sym} 140 3900 0 0 {name=pq6u2b lab=q1_replica_base}
+C {lab_pin.sym} 180 3930 0 0 {name=pq6u2e lab=q1_replica_emitter}
+C {lab_pin.sym} 180 3900 0 0 {name=pq6u2s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 440 3900 0 0 {name=Q6D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 460 3870 0 0 {name=pq6u3c lab=q1_reference}
+C {lab_pin.sym} 420 3900 0 0 {name=pq6u3b lab=q1_replica_base}
+C {lab_pin.sym} 460 3930 0 0 {name=pq6u3e lab=q1_replica_emitter}
+C {lab_pin.sym} 460 3900 0 0 {name=pq6u3s lab=GND}
+C {sg13g2_pr/npn13G2.sym} 720 3900 0 0 {name=Q6E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 740 3870 0 0 {name=pq6u4c lab=q1_reference}
+C {lab_pin.sym} 700 3900 0 0 {name=pq6u4b lab=q1_replica_base}
+C {lab_pin.sym} 740 3930 0 0 {name=pq6u4e lab=q1_replica_emitter}
+C {lab_pin.sym} 740 3900 0 0 {name=pq6u4s lab=GND}
+T {RANGE enters through 20 kOhm, which slows the buffer's edge so the inverter's Miller kick stays inside 1.32 V} -400 4110 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -400 4200 0 0 {name=R21 w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 4170 0 0 {name=pr21a lab=RANGE}
+C {lab_pin.sym} -400 4230 0 0 {name=pr21b lab=range_in}

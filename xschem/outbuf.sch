@@ -19,11 +19,11 @@ C {lab_pin.sym} -400 30 0 0 {name=p18 lab=mirror_base}
 C {sg13g2_pr/cap_cmim.sym} -120 0 0 0 {name=CF1 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -120 -30 0 0 {name=p19 lab=mirror_base}
 C {lab_pin.sym} -120 30 0 0 {name=p20 lab=GND}
-T {cascode gate at 0.87 VCC. It comes from VCC, not from VBN, so the cascodes hold every mirror under 1.5 V VCE with the references off} -400 210 0 0 0.3 0.3 {}
+T {cascode gate at 0.86 VCC. It comes from VCC, not from VBN, so the cascodes hold every mirror under 1.5 V VCE with the references off} -400 210 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -400 300 0 0 {name=RD1 w=5e-07 l=4.731e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 270 0 0 {name=p21 lab=VCC}
 C {lab_pin.sym} -400 330 0 0 {name=p22 lab=cascode_gate}
-C {sg13g2_pr/rppd.sym} -120 300 0 0 {name=RD2 w=5e-07 l=33.192e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -120 300 0 0 {name=RD2 w=5e-07 l=29.06e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 270 0 0 {name=p23 lab=cascode_gate}
 C {lab_pin.sym} -120 330 0 0 {name=p24 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 160 300 0 0 {name=CD1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 160 630 0 0 {name=p36 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 440 600 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 440 570 0 0 {name=p37 lab=OUTN}
 C {lab_pin.sym} 440 630 0 0 {name=p38 lab=GND}
-T {OUTP current source, fifteen units with a cascode. The bleed sets the cascode source when VBN is off} -400 810 0 0 0.3 0.3 {}
+T {OUTP current source, fifteen units with a cascode. The bleed of about 0.3 mA sets the cascode source when VBN is off, low enough for 2.625 V at 105 C} -400 810 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 900 0 0 {name=QS1A model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} -380 870 0 0 {name=p39 lab=outp_mirror}
 C {lab_pin.sym} -420 900 0 0 {name=p40 lab=mirror_base}
@@ -68,10 +68,10 @@ C {lab_pin.sym} 740 870 0 0 {name=p51 lab=OUTP}
 C {lab_pin.sym} 700 900 0 0 {name=p52 lab=cascode_gate}
 C {lab_pin.sym} 740 930 0 0 {name=p53 lab=outp_mirror}
 C {lab_pin.sym} 740 900 0 0 {name=p54 lab=GND}
-C {sg13g2_pr/rppd.sym} 1000 900 0 0 {name=RS1C w=5e-07 l=18.962e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 900 0 0 {name=RS1C w=5e-07 l=9.48e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 870 0 0 {name=p55 lab=outp_mirror}
 C {lab_pin.sym} 1000 930 0 0 {name=p56 lab=GND}
-T {OUTN current source, fifteen units with a cascode. The bleed sets the cascode source when VBN is off} -400 1110 0 0 0.3 0.3 {}
+T {OUTN current source, fifteen units with a cascode. The bleed of about 0.3 mA sets the cascode source when VBN is off, low enough for 2.625 V at 105 C} -400 1110 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -400 1200 0 0 {name=QS2A model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} -380 1170 0 0 {name=p57 lab=outn_mirror}
 C {lab_pin.sym} -420 1200 0 0 {name=p58 lab=mirror_base}
@@ -93,6 +93,6 @@ C {lab_pin.sym} 740 1170 0 0 {name=p69 lab=OUTN}
 C {lab_pin.sym} 700 1200 0 0 {name=p70 lab=cascode_gate}
 C {lab_pin.sym} 740 1230 0 0 {name=p71 lab=outn_mirror}
 C {lab_pin.sym} 740 1200 0 0 {name=p72 lab=GND}
-C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=RS2C w=5e-07 l=18.962e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=RS2C w=5e-07 l=9.48e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1170 0 0 {name=p73 lab=outn_mirror}
 C {lab_pin.sym} 1000 1230 0 0 {name=p74 lab=GND}
