@@ -171,6 +171,16 @@ Bench pitfalls (modulator_ac, dac5_dc)
    0; the level is now saved after the operating point. A per-code loop lost its vectors at each new
    operating point and was replaced by a DC sweep of a code voltage.
 
+Drawn modulator 1.75 dB under its schematic (signoff run signoff/modulator.toml, ss_hot)
+   The first drawing read 4.33 dB against 6.08 dB, with 15 deg more lag at code 31. Without its
+   wiring capacitors the extracted netlist gave the schematic's figure exactly, so the whole loss
+   was wiring. OUTP and OUTN ran 0.6 um apart for 70 um, and their 4.6 fF of coupling, which the
+   differential gain sees on both sides, cost 0.75 dB on its own. The output lines now run 3.8 um
+   apart on Metal5, the quad base jogs step sideways before they pass the emitter risers, and the
+   switch drive lines no longer run under the outputs. The extracted cell reads 4.83 dB at ss_hot
+   and 5.91 dB at tt. Of the 1.25 dB still lost at ss_hot, the outputs' 12 fF to GND and 1.4 fF of
+   coupling take 0.86 dB, the quad emitters 0.17 dB and the lower-pair bases 0.12 dB.
+
 lna, third pass
 ---------------
 

@@ -21,6 +21,7 @@ C {iopin.sym} -600 -200 0 0 {name=p11 lab=VBN}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=VCC}
 C {iopin.sym} -600 -160 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -600 -140 0 0 {name=p14 lab=GND}
+T {resistors of the level shifters are folded as drawn: l per stripe, b bends, the same model length as straight} -120 -1400 0 0 0.2 0.2 {}
 T {shared loads, 100 Ohm} -120 -1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=RLP w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -1230 0 0 {name=l1 lab=VCC}
@@ -99,16 +100,16 @@ C {lab_pin.sym} 580 600 0 0 {name=l58 lab=invert_i}
 C {lab_pin.sym} 620 630 0 0 {name=l59 lab=quad_emitter_in}
 C {lab_pin.sym} 620 600 0 0 {name=l60 lab=GND}
 T {polarity quad} -120 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RUIP w=1e-6 l=6.85e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RUIP w=1e-6 l=2.79e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l65 lab=VCC}
 C {lab_pin.sym} 1400 30 0 0 {name=l66 lab=pass_i}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RDIP w=1e-6 l=52e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RDIP w=1e-6 l=25.365e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l67 lab=pass_i}
 C {lab_pin.sym} 1400 230 0 0 {name=l68 lab=GND}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RUII w=1e-6 l=6.85e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RUII w=1e-6 l=2.79e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l69 lab=VCC}
 C {lab_pin.sym} 1600 30 0 0 {name=l70 lab=invert_i}
-C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RDII w=1e-6 l=52e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RDII w=1e-6 l=25.365e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1600 170 0 0 {name=l71 lab=invert_i}
 C {lab_pin.sym} 1600 230 0 0 {name=l72 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CLIP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
@@ -133,18 +134,18 @@ C {lab_pin.sym} 1520 770 0 0 {name=l85 lab=shift_i}
 C {lab_pin.sym} 1480 800 0 0 {name=l86 lab=vbn_filtered}
 C {lab_pin.sym} 1520 830 0 0 {name=l87 lab=shift_tail_i}
 C {lab_pin.sym} 1520 800 0 0 {name=l88 lab=GND}
-C {sg13g2_pr/rppd.sym} 1700 800 0 0 {name=RTI w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 800 0 0 {name=RTI w=1e-6 l=1.165e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1700 770 0 0 {name=l89 lab=shift_tail_i}
 C {lab_pin.sym} 1700 830 0 0 {name=l90 lab=GND}
-C {sg13g2_pr/rppd.sym} 1900 800 0 0 {name=RKI w=1e-6 l=153.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 800 0 0 {name=RKI w=1e-6 l=24.545e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 1900 770 0 0 {name=l91 lab=shift_i}
 C {lab_pin.sym} 1900 830 0 0 {name=l92 lab=GND}
 T {one unit plus a 40 kOhm bleed, which holds} 1360 880 0 0 0.2 0.2 {}
 T {the switch VCE when VBN is still off} 1360 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RHIP w=1e-6 l=115e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RHIP w=1e-6 l=27.8e-6 model=rppd body=GND spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l93 lab=VCC}
 C {lab_pin.sym} 2400 30 0 0 {name=l94 lab=drive_i_pass}
-C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RLIP w=1e-6 l=328.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RLIP w=1e-6 l=26.19e-6 model=rppd body=GND spiceprefix=X b=11 m=1}
 C {lab_pin.sym} 2400 170 0 0 {name=l95 lab=drive_i_pass}
 C {lab_pin.sym} 2400 230 0 0 {name=l96 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 200 0 0 {name=MHIP l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -152,10 +153,10 @@ C {lab_pin.sym} 2620 170 0 0 {name=l97 lab=drive_i_pass}
 C {lab_pin.sym} 2580 200 0 0 {name=l98 lab=polarity_i_bar}
 C {lab_pin.sym} 2620 230 0 0 {name=l99 lab=GND}
 C {lab_pin.sym} 2620 200 0 0 {name=l100 lab=GND}
-C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RHII w=1e-6 l=115e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RHII w=1e-6 l=27.8e-6 model=rppd body=GND spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l101 lab=VCC}
 C {lab_pin.sym} 2800 30 0 0 {name=l102 lab=drive_i_invert}
-C {sg13g2_pr/rppd.sym} 2800 200 0 0 {name=RLII w=1e-6 l=328.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 200 0 0 {name=RLII w=1e-6 l=26.19e-6 model=rppd body=GND spiceprefix=X b=11 m=1}
 C {lab_pin.sym} 2800 170 0 0 {name=l103 lab=drive_i_invert}
 C {lab_pin.sym} 2800 230 0 0 {name=l104 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=MHII l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -232,16 +233,16 @@ C {lab_pin.sym} 580 2000 0 0 {name=l160 lab=invert_q}
 C {lab_pin.sym} 620 2030 0 0 {name=l161 lab=quad_emitter_qn}
 C {lab_pin.sym} 620 2000 0 0 {name=l162 lab=GND}
 T {polarity quad} -120 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RUQP w=1e-6 l=6.85e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RUQP w=1e-6 l=2.79e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l167 lab=VCC}
 C {lab_pin.sym} 1400 1430 0 0 {name=l168 lab=pass_q}
-C {sg13g2_pr/rppd.sym} 1400 1600 0 0 {name=RDQP w=1e-6 l=52e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1600 0 0 {name=RDQP w=1e-6 l=25.365e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1400 1570 0 0 {name=l169 lab=pass_q}
 C {lab_pin.sym} 1400 1630 0 0 {name=l170 lab=GND}
-C {sg13g2_pr/rppd.sym} 1600 1400 0 0 {name=RUQI w=1e-6 l=6.85e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1400 0 0 {name=RUQI w=1e-6 l=2.79e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1600 1370 0 0 {name=l171 lab=VCC}
 C {lab_pin.sym} 1600 1430 0 0 {name=l172 lab=invert_q}
-C {sg13g2_pr/rppd.sym} 1600 1600 0 0 {name=RDQI w=1e-6 l=52e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1600 0 0 {name=RDQI w=1e-6 l=25.365e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1600 1570 0 0 {name=l173 lab=invert_q}
 C {lab_pin.sym} 1600 1630 0 0 {name=l174 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=CLQP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
@@ -266,18 +267,18 @@ C {lab_pin.sym} 1520 2170 0 0 {name=l187 lab=shift_q}
 C {lab_pin.sym} 1480 2200 0 0 {name=l188 lab=vbn_filtered}
 C {lab_pin.sym} 1520 2230 0 0 {name=l189 lab=shift_tail_q}
 C {lab_pin.sym} 1520 2200 0 0 {name=l190 lab=GND}
-C {sg13g2_pr/rppd.sym} 1700 2200 0 0 {name=RTQ w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 2200 0 0 {name=RTQ w=1e-6 l=1.165e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1700 2170 0 0 {name=l191 lab=shift_tail_q}
 C {lab_pin.sym} 1700 2230 0 0 {name=l192 lab=GND}
-C {sg13g2_pr/rppd.sym} 1900 2200 0 0 {name=RKQ w=1e-6 l=153.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 2200 0 0 {name=RKQ w=1e-6 l=24.545e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 1900 2170 0 0 {name=l193 lab=shift_q}
 C {lab_pin.sym} 1900 2230 0 0 {name=l194 lab=GND}
 T {one unit plus a 40 kOhm bleed, which holds} 1360 2280 0 0 0.2 0.2 {}
 T {the switch VCE when VBN is still off} 1360 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 1400 0 0 {name=RHQP w=1e-6 l=115e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 1400 0 0 {name=RHQP w=1e-6 l=27.8e-6 model=rppd body=GND spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 2400 1370 0 0 {name=l195 lab=VCC}
 C {lab_pin.sym} 2400 1430 0 0 {name=l196 lab=drive_q_pass}
-C {sg13g2_pr/rppd.sym} 2400 1600 0 0 {name=RLQP w=1e-6 l=328.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 1600 0 0 {name=RLQP w=1e-6 l=26.19e-6 model=rppd body=GND spiceprefix=X b=11 m=1}
 C {lab_pin.sym} 2400 1570 0 0 {name=l197 lab=drive_q_pass}
 C {lab_pin.sym} 2400 1630 0 0 {name=l198 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1600 0 0 {name=MHQP l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -285,10 +286,10 @@ C {lab_pin.sym} 2620 1570 0 0 {name=l199 lab=drive_q_pass}
 C {lab_pin.sym} 2580 1600 0 0 {name=l200 lab=polarity_q_bar}
 C {lab_pin.sym} 2620 1630 0 0 {name=l201 lab=GND}
 C {lab_pin.sym} 2620 1600 0 0 {name=l202 lab=GND}
-C {sg13g2_pr/rppd.sym} 2800 1400 0 0 {name=RHQI w=1e-6 l=115e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 1400 0 0 {name=RHQI w=1e-6 l=27.8e-6 model=rppd body=GND spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 2800 1370 0 0 {name=l203 lab=VCC}
 C {lab_pin.sym} 2800 1430 0 0 {name=l204 lab=drive_q_invert}
-C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=RLQI w=1e-6 l=328.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=RLQI w=1e-6 l=26.19e-6 model=rppd body=GND spiceprefix=X b=11 m=1}
 C {lab_pin.sym} 2800 1570 0 0 {name=l205 lab=drive_q_invert}
 C {lab_pin.sym} 2800 1630 0 0 {name=l206 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1600 0 0 {name=MHQI l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
