@@ -167,12 +167,12 @@ C {lab_pin.sym} 3020 200 0 0 {name=l108 lab=GND}
 T {translators, high at 0.74 VCC} 2360 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MPIA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 530 0 0 {name=l109 lab=polarity_i_bar}
-C {lab_pin.sym} 2380 500 0 0 {name=l110 lab=IPOL}
+C {lab_pin.sym} 2380 500 0 0 {name=l110 lab=polarity_i_in}
 C {lab_pin.sym} 2420 470 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 2420 500 0 0 {name=l112 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MNIA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 670 0 0 {name=l113 lab=polarity_i_bar}
-C {lab_pin.sym} 2380 700 0 0 {name=l114 lab=IPOL}
+C {lab_pin.sym} 2380 700 0 0 {name=l114 lab=polarity_i_in}
 C {lab_pin.sym} 2420 730 0 0 {name=l115 lab=GND}
 C {lab_pin.sym} 2420 700 0 0 {name=l116 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 500 0 0 {name=MPIB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -300,12 +300,12 @@ C {lab_pin.sym} 3020 1600 0 0 {name=l210 lab=GND}
 T {translators, high at 0.74 VCC} 2360 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1900 0 0 {name=MPQA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1930 0 0 {name=l211 lab=polarity_q_bar}
-C {lab_pin.sym} 2380 1900 0 0 {name=l212 lab=QPOL}
+C {lab_pin.sym} 2380 1900 0 0 {name=l212 lab=polarity_q_in}
 C {lab_pin.sym} 2420 1870 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 2420 1900 0 0 {name=l214 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2100 0 0 {name=MNQA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2070 0 0 {name=l215 lab=polarity_q_bar}
-C {lab_pin.sym} 2380 2100 0 0 {name=l216 lab=QPOL}
+C {lab_pin.sym} 2380 2100 0 0 {name=l216 lab=polarity_q_in}
 C {lab_pin.sym} 2420 2130 0 0 {name=l217 lab=GND}
 C {lab_pin.sym} 2420 2100 0 0 {name=l218 lab=GND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1900 0 0 {name=MPQB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -331,3 +331,37 @@ C {lab_pin.sym} 400 1730 0 0 {name=l322 lab=TAILQ}
 C {sg13g2_pr/rppd.sym} 600 1700 0 0 {name=REQ2 w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1670 0 0 {name=l323 lab=degeneration_q2}
 C {lab_pin.sym} 600 1730 0 0 {name=l324 lab=TAILQ}
+T {switch clamps: bases 0.05 VCC under the drive lines' high level, so they carry a few percent in operation and hold shift_i while both drive lines are low during a polarity change, which otherwise left the off switch at 2.3 V VCE} 1400 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 2500 0 0 {name=QCIP model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 2470 0 0 {name=lcipc lab=pass_i}
+C {lab_pin.sym} 1380 2500 0 0 {name=lcipb lab=switch_reference}
+C {lab_pin.sym} 1420 2530 0 0 {name=lcipe lab=shift_i}
+C {lab_pin.sym} 1420 2500 0 0 {name=lcips lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1600 2500 0 0 {name=QCII model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 2470 0 0 {name=lciic lab=invert_i}
+C {lab_pin.sym} 1580 2500 0 0 {name=lciib lab=switch_reference}
+C {lab_pin.sym} 1620 2530 0 0 {name=lciie lab=shift_i}
+C {lab_pin.sym} 1620 2500 0 0 {name=lciis lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1800 2500 0 0 {name=QCQP model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 2470 0 0 {name=lcqpc lab=pass_q}
+C {lab_pin.sym} 1780 2500 0 0 {name=lcqpb lab=switch_reference}
+C {lab_pin.sym} 1820 2530 0 0 {name=lcqpe lab=shift_q}
+C {lab_pin.sym} 1820 2500 0 0 {name=lcqps lab=GND}
+C {sg13g2_pr/npn13G2.sym} 2000 2500 0 0 {name=QCQI model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 2470 0 0 {name=lcqic lab=invert_q}
+C {lab_pin.sym} 1980 2500 0 0 {name=lcqib lab=switch_reference}
+C {lab_pin.sym} 2020 2530 0 0 {name=lcqie lab=shift_q}
+C {lab_pin.sym} 2020 2500 0 0 {name=lcqis lab=GND}
+C {sg13g2_pr/rppd.sym} 2400 2500 0 0 {name=RVH w=1e-6 l=23.28e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
+C {lab_pin.sym} 2400 2470 0 0 {name=lrvha lab=VCC}
+C {lab_pin.sym} 2400 2530 0 0 {name=lrvhb lab=switch_reference}
+C {sg13g2_pr/rppd.sym} 2600 2500 0 0 {name=RVL w=1e-6 l=26.19e-6 model=rppd body=GND spiceprefix=X b=11 m=1}
+C {lab_pin.sym} 2600 2470 0 0 {name=lrvla lab=switch_reference}
+C {lab_pin.sym} 2600 2530 0 0 {name=lrvlb lab=GND}
+T {20 kOhm into each polarity input slows the buffer's edge, so the inverters' Miller kicks stay inside 1.32 V} 2360 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2800 0 0 {name=RPI w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 2770 0 0 {name=lrpia lab=IPOL}
+C {lab_pin.sym} 2400 2830 0 0 {name=lrpib lab=polarity_i_in}
+C {sg13g2_pr/rppd.sym} 2600 2800 0 0 {name=RPQ w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 2770 0 0 {name=lrpqa lab=QPOL}
+C {lab_pin.sym} 2600 2830 0 0 {name=lrpqb lab=polarity_q_in}
