@@ -127,6 +127,7 @@ PASS_Y, INVERT_Y = -5.0, -6.4
 # channel tracks (Metal3) under the lower rows
 TRACK = dict(vbn=-17.8, bias=-18.8, drive_pass=-19.8, drive_invert=-20.8, shift=-21.8, tail=-22.8,
              passing=-23.8, inverting=-24.8, vcc=-25.8, gnd=-26.8)
+REFERENCE_Y = -16.8            # switch_reference, Metal4 under the level-shifter row
 BANK_Y = -29.0                 # resistor bank, terminals up
 VCC_Y = (30.0, 34.0)
 EDGE = 126.0                   # VCC riser at the outer edge
@@ -202,18 +203,24 @@ def gilbert(s, vp, vn, tail, polarity):
         pcell("cmim", s, origin, -60.2, w="24u", l="24u")
         label(s, TM1, name, origin + 12, -48.2)
 
-    # level-shifter row: dummy, QSIP, QSII, dummy, QTI
+    # level-shifter row: QCIP, QSIP, QSII, QCII, QTI, the clamps outside the switch pair
     ls = 51.0
-    dummy(s, ls + 3.15, Y_LOWER)
-    dummy(s, ls + 20.55, Y_LOWER)
-    for u, line, turn, track in ((ls + 8.95, PASS_Y, -0.8, "drive_pass"), (ls + 14.75, INVERT_Y, 0.8, "drive_invert")):
+    row = ((ls + 3.15, PASS_Y, -0.8, None), (ls + 8.95, PASS_Y, -0.8, "drive_pass"),
+           (ls + 14.75, INVERT_Y, 0.8, "drive_invert"), (ls + 20.55, INVERT_Y, 0.8, None))
+    for u, line, turn, track in row:
         npn(s, u, Y_LOWER)
         via(s, "Metal1", "Metal2", u, Y_LOWER + 1.13, 3)
         wire(s, M2, 0.8, (u, Y_LOWER + 1.13), (u, line))
         via(s, "Metal2", "Metal3", u, line, 3)
         via(s, "Metal1", "Metal2", u + turn, Y_LOWER - 1.14)
-        drop(s, u + turn, Y_LOWER - 1.14, TRACK[track])
+        if track:
+            drop(s, u + turn, Y_LOWER - 1.14, TRACK[track])
+        else:
+            wire(s, M2, 0.3, (u + turn, Y_LOWER - 1.14), (u + turn, REFERENCE_Y))
+            via(s, "Metal2", "Metal4", u + turn, REFERENCE_Y)
         drop(s, u, Y_LOWER - 0.3, TRACK["shift"], 0.8, 2)
+    # clamp bases on Metal4, clear of the channel tracks, over to the divider in the Q corner
+    wire(s, M4, 0.5, (0, REFERENCE_Y), (ls + 21.35, REFERENCE_Y))
     tail_u = ls + 26.35
     npn(s, tail_u, Y_LOWER)
     via(s, "Metal1", "Metal3", tail_u - 0.75, Y_LOWER + 1.13)
@@ -231,7 +238,7 @@ def gilbert(s, vp, vn, tail, polarity):
 
     # quad base lines, and their drops into the channel
     wire(s, M3, 0.6, (min(taps[PASS_Y]) - 0.3, PASS_Y), (ls + 9.5, PASS_Y))
-    wire(s, M3, 0.6, (min(taps[INVERT_Y]) - 0.3, INVERT_Y), (ls + 15.3, INVERT_Y))
+    wire(s, M3, 0.6, (min(taps[INVERT_Y]) - 0.3, INVERT_Y), (ls + 21.1, INVERT_Y))
     for u, line, track in ((45.5, PASS_Y, "passing"), (47.5, INVERT_Y, "inverting")):
         via(s, "Metal2", "Metal3", u, line)
         drop(s, u, line, TRACK[track])
@@ -258,7 +265,7 @@ def gilbert(s, vp, vn, tail, polarity):
     ends["vcc"] += [EDGE]
     ends["drive_pass"] += [49.0]
     ends["drive_invert"] += [50.0]
-    ends["shift"] += [ls + 8.95, tail_u - 0.75]
+    ends["shift"] += [ls + 3.15, tail_u - 0.75]
     ends["tail"] += [tail_u]
     ends["passing"] += [45.5]
     ends["inverting"] += [47.5]
@@ -291,7 +298,12 @@ def gilbert(s, vp, vn, tail, polarity):
         rect(s, M1, u + 0.58, ym + 1.0, u + 0.74, ym + 7.0)
         rect(s, M1, u + 0.07, ym - 1.5, u + 0.23, ym)
         rect(s, M1, u + 0.07, ym + 9.0, u + 0.23, ym + 10.8)
-    label(s, M1, polarity, 35.7, ym + 4.0)
+    # series input resistor, folded outboard of the buffer guard, the port on its far end
+    rppd(s, 43.5, 13.6, 11.87, bends=5)
+    via(s, "Metal1", "Metal2", 35.7, ym + 4.0)
+    wire(s, M2, 0.3, (35.7, ym + 4.0), (44.0, ym + 4.0), (44.0, 13.32))
+    via(s, "Metal1", "Metal2", 44.0, 13.32)
+    label(s, M1, polarity, 49.9, 13.29)
     rect(s, M1, 36.58, ym + 3.85, 38.7, ym + 4.15)
     pcell("ntap1", s, 37.4, ym + 10.5, w="1u", l="1u")
     rect(s, M1, 36.07, ym + 10.6, 39.23, ym + 11.4)
@@ -358,12 +370,27 @@ def vbn_filter(s):
     label(s, M1, "VBN", 87.0, 3.88)
 
 
+def switch_divider(s):
+    """RVL and RVH for the clamp bases, terminals down on the reference line, in the outboard corner of the Q half."""
+    rppd(s, 91.0, REFERENCE_Y + 0.28, 26.19, bends=11)
+    rppd(s, 106.5, REFERENCE_Y + 0.28, 23.28, bends=5)
+    wire(s, M4, 0.5, (72.35, REFERENCE_Y), (104.48, REFERENCE_Y))
+    via(s, "Metal1", "Metal4", 104.48, REFERENCE_Y)
+    rect(s, M1, 104.48, REFERENCE_Y - 0.15, 107.0, REFERENCE_Y + 0.15)
+    via(s, "Metal1", "Metal2", 91.5, REFERENCE_Y)
+    drop(s, 91.5, REFERENCE_Y, TRACK["gnd"])
+    via(s, "Metal1", "Metal3", 112.9, REFERENCE_Y - 0.03)
+    wire(s, M3, 0.5, (112.9, REFERENCE_Y - 0.03), (EDGE, REFERENCE_Y - 0.03))
+
+
 gilbert(-1, "VIP", "VIN", "TAILI", "IPOL")
 gilbert(1, "VQP", "VQN", "TAILQ", "QPOL")
-# The two shared bias filters take one outboard corner each. They carry only DC, so they need no
-# mirror image; the channel tracks take lower_bias and vbn_filtered to both halves.
+# The two shared bias filters take one outboard corner each, and the clamp divider shares the Q corner.
+# They carry only DC, so they need no mirror image. The channel tracks take lower_bias and vbn_filtered
+# to both halves, and the Metal4 reference line takes switch_reference.
 lower_bias(-1)
 vbn_filter(1)
+switch_divider(1)
 
 # shared loads on the axis, RLP above RLN, VCC from the strap above
 pcell("rppd", 1, -5.0, Y_LOAD, w="10u", l="3.6u", b=0)

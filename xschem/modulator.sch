@@ -21,7 +21,7 @@ C {iopin.sym} -600 -200 0 0 {name=p11 lab=VBN}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=VCC}
 C {iopin.sym} -600 -160 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -600 -140 0 0 {name=p14 lab=GND}
-T {resistors of the level shifters are folded as drawn: l per stripe, b bends, the same model length as straight} -120 -1400 0 0 0.2 0.2 {}
+T {resistors of the level shifters, the clamp divider and the polarity inputs are folded as drawn: l per stripe, b bends, the same model length as straight} -120 -1400 0 0 0.2 0.2 {}
 T {shared loads, 100 Ohm} -120 -1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=RLP w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -1230 0 0 {name=l1 lab=VCC}
@@ -359,9 +359,9 @@ C {sg13g2_pr/rppd.sym} 2600 2500 0 0 {name=RVL w=1e-6 l=26.19e-6 model=rppd body
 C {lab_pin.sym} 2600 2470 0 0 {name=lrvla lab=switch_reference}
 C {lab_pin.sym} 2600 2530 0 0 {name=lrvlb lab=GND}
 T {20 kOhm into each polarity input slows the buffer's edge, so the inverters' Miller kicks stay inside 1.32 V} 2360 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 2800 0 0 {name=RPI w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 2800 0 0 {name=RPI w=1e-6 l=11.87e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2400 2770 0 0 {name=lrpia lab=IPOL}
 C {lab_pin.sym} 2400 2830 0 0 {name=lrpib lab=polarity_i_in}
-C {sg13g2_pr/rppd.sym} 2600 2800 0 0 {name=RPQ w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 2800 0 0 {name=RPQ w=1e-6 l=11.87e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2600 2770 0 0 {name=lrpqa lab=QPOL}
 C {lab_pin.sym} 2600 2830 0 0 {name=lrpqb lab=polarity_q_in}
