@@ -14,7 +14,7 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
-.PHONY: all netlists rtl layout run check test signoff crossings clean
+.PHONY: all netlists rtl layout run check test signoff crossings plots clean
 
 all: netlists rtl layout
 
@@ -53,10 +53,25 @@ run: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each log printed whole when all have ended
 signoff: all
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config >build/logs/$$name.log 2>&1 & echo $$! >build/logs/$$name.pid; \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$(cat build/logs/$$name.pid) || status=1; \
+	  cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 check: all test signoff
+
+# drawn cells as PNG for the documents
+plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plots/layout.py build/layout/$$cell.gds doc/plots/$$cell.png; done
 
 # block benches once at the crossings of bench/crossings.toml, outside CI
 CROSSINGS = ss_cold_high,ff_hot_low,ff_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs

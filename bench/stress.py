@@ -88,7 +88,9 @@ def main() -> int:
     if not hbts:
         raise BenchError("no HBT was found in the channel")
 
-    control = [".control", f"tran 1p {STOP:.4e} 0 1n"]
+    # Trapezoidal integration rings from point to point after the logic edges at the coarse steps
+    # between the tone windows, by up to 60 mV on the DAC inverters; gear does not.
+    control = [".options method=gear", ".control", f"tran 1p {STOP:.4e} 0 1n"]
     for index, (path, (collector, _base, emitter)) in enumerate(hbts):
         vce = pair(collector, emitter)
         control += [f"let vce = {vce}", f"meas tran hbt_max_{index} max vce",
