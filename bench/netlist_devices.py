@@ -60,7 +60,9 @@ def flatten(subcircuits, cell: str, instance: str, actual: list[str]):
         nodes, model = _nodes_and_model(tokens)
         path = f"{instance}.{name}"
         if model in HBT_MODELS:
-            yield "hbt", path, [node(n) for n in nodes[:3]]
+            # a layout's dummy has collector, base and emitter on one net and sees no voltage
+            if len(set(nodes[:3])) > 1:
+                yield "hbt", path, [node(n) for n in nodes[:3]]
         elif model in LV_MODELS:
             yield "lv", path, [node(n) for n in nodes[:4]]
         elif model in subcircuits:

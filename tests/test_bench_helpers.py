@@ -44,6 +44,7 @@ def test_flatten_known_answer(tmp_path):
         "XQ1 a mid gnd gnd npn13G2 Nx=2\n"
         "XM1 b mid gnd gnd sg13_lv_nmos w=1u l=0.13u\n"
         "XR1 a mid gnd rppd w=1e-6 l=2e-6\n"
+        "XQ9 gnd gnd gnd gnd npn13G2 Nx=1\n"
         ".ends\n"
         ".subckt outer x y gnd\n"
         "xin x y gnd inner\n"
