@@ -25,6 +25,9 @@ METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
 PAD = {"m1": 0.45, "m2": 0.45, "m3": 0.45, "m4": 0.45, "m5": 0.7, "tm1": 1.7}
 
+# A cascode is drawn in its own coordinates and turned into place through this transformation
+FRAME = []
+
 
 def grid(value):
     return round(value * 200) / 200
@@ -32,6 +35,8 @@ def grid(value):
 
 def rect(layer, x1, y1, x2, y2):
     box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    if FRAME:
+        box = FRAME[-1] * box
     TOP.shapes(LAYOUT.layer(*LAYERS[layer])).insert(box.to_itype(LAYOUT.dbu))
 
 
@@ -105,6 +110,8 @@ def device(name, x, y, turn=False, **params):
     declaration = LIB.layout().pcell_declaration(name)
     index = LAYOUT.add_pcell_variant(LIB, declaration.id(), params)
     trans = db.DCplxTrans(1, 90 if turn else 0, False, x, y)
+    if FRAME:
+        trans = FRAME[-1] * trans
     TOP.insert(db.DCellInstArray(index, trans))
     return LAYOUT.cell(index), trans
 
@@ -139,33 +146,52 @@ def resistor(x, y, w, l, turn=False):
 
 
 def capacitor(x, y, size):
-    device("cmim", x, y, w=f"{size}u", l=f"{size}u")
+    """cmim; returns its top plate's TopMetal1, which the PCell insets by a size-dependent margin."""
+    cell, trans = device("cmim", x, y, w=f"{size}u", l=f"{size}u")
+    return trans * cell.dbbox_per_layer(LAYOUT.layer(*LAYERS["tm1"]))
 
 
-def mos(x, y, w, ng):
-    """sg13_hv_nmos with its fingers joined. The PCell leaves them apart, so the gates get a poly bar with
-    contacts at both ends, the sources a strap below and the drains a strap above."""
-    cell, _ = device("nmosHV", x, y, w=f"{w}u", l="0.45u", ng=str(ng))
-    top = y + cell.dbbox_per_layer(LAYOUT.layer(1, 0)).height()
-    right = x + ng * 0.83 + 0.3
-    rect("poly", x - 1.3, top + 0.18, right + 1.3, top + 0.56)
-    rect("tgo", x - 1.7, y - 0.52, right + 1.7, top + 0.9)
-    for pad in (x - 1.3, right + 0.5):
-        cuts("cont", pad, top + 0.18, pad + 0.8, top + 0.56)
-        stack(pad, top + 0.18, pad + 0.8, top + 0.56, "m1", "m3")
+def edges(box):
+    return box.left, box.bottom, box.right, box.top
+
+
+def mos(trans, w, ng):
+    """sg13_hv_nmos with its fingers joined, drawn in its own coordinates: a poly bar across the finger ends
+    with contacts at both ends, a source strap at the other end and a drain strap beyond the bar."""
+    FRAME.append(trans)
+    cell, _ = device("nmosHV", 0, 0, w=f"{w}u", l="0.45u", ng=str(ng))
+    top = cell.dbbox_per_layer(LAYOUT.layer(1, 0)).height()
+    right = ng * 0.83 + 0.3
+    rect("poly", -1.3, top + 0.18, right + 1.3, top + 0.56)
+    rect("tgo", -1.7, -0.52, right + 1.7, top + 0.9)
+    pads = [(-1.3, top + 0.18, -0.5, top + 0.56), (right + 0.5, top + 0.18, right + 1.3, top + 0.56)]
+    for pad in pads:
+        cuts("cont", *pad)
+        stack(*pad, "m1", "m3")
     for k in range(ng + 1):
-        strip = x + 0.07 + k * 0.83
+        strip = 0.07 + k * 0.83
         if k % 2 == 0:
-            rect("m1", strip, y - 0.8, strip + 0.16, y)
+            rect("m1", strip, -0.8, strip + 0.16, 0)
         else:
             rect("m1", strip, top, strip + 0.16, top + 1.3)
-    source = (x + 0.07, y - 1.4, right - 0.07, y - 0.8)
-    drain = (x + 0.9, top + 1.3, right - 0.9, top + 1.9)
+    source = (0.07, -1.8, right - 0.07, -0.8)
+    drain = (0.07, top + 1.3, right - 0.07, top + 2.3)
     rect("m1", *source)
     rect("m1", *drain)
-    ring = (x - 3.2, y - 2.9, right + 3.2, top + 3.4)
+    ring = (-3.2, -2.9, right + 3.2, top + 3.4)
     ptap_ring(*ring)
-    return {"source": source, "drain": drain, "ring": ring}
+    FRAME.pop()
+    return {"source": trans * db.DBox(*source), "drain": trans * db.DBox(*drain), "ring": trans * db.DBox(*ring),
+            "pads": [trans * db.DBox(*pad) for pad in pads]}
+
+
+def cascode(x, y, w, ng, source_left=True):
+    """A cascode laid along its row with the fingers horizontal, its ring centred on x. The gate pads sit at
+    the drain end, the lower one on the cascode gate bus when the device is in the lower row."""
+    half = (w / ng + 0.5) / 2
+    if source_left:
+        return mos(db.DCplxTrans(1, 90, True, x - half, y), w, ng)
+    return mos(db.DCplxTrans(1, 90, False, x + half, y), w, ng)
 
 
 def jumper(x1, x2, low, high):
@@ -189,29 +215,31 @@ def track(y, x1, x2, width=0.5):
     rect("m3", min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
 
 
-# rows of the columns, bottom to top
+# rows, bottom to top
 GND_STRAP = (0.0, 6.0)
 Y_TAIL_RES = 6.3
 Y_BLEED = 7.5
 Y_MIRROR = 14.56
-Y_MOS = 22.04
-Y_EMITTER = 33.37
-Y_PAIR = 38.43
-Y_LOAD = 43.44
-VCC_STRAP = (52.3, 58.3)
-GROUP = (31.44, 51.255)
-TAP = 42.6              # where a collector jumper is taken up to Metal3 or Metal4
+Y_LOW = 22.14           # cascodes of the amplifiers, the bias and the right followers
+Y_HIGH = 32.86          # cascodes of the left followers
+JOIN = 41.1             # Metal2 from the cascode drains across to the emitter resistors
+Y_EMITTER = 42.37
+Y_PAIR = 47.43
+Y_LOAD = 52.44
+GROUP = (40.44, 60.255)
+TAP = 51.6              # where a collector is taken up from its load jumper
+VCC_STRAP = (100.8, 106.8)
 
 # horizontal Metal3 buses and tracks
 MIRROR_BASE = Y_MIRROR - 1.14
-CASCODE_GATE = Y_MOS + 5.0 + 0.37
+CASCODE_GATE = Y_LOW - 0.9
 SPLIT = Y_PAIR - 1.14
-A1_P, A1_N = 43.5, 45.5
-REFERENCE = 46.5
-A3_BIAS, BASE_BIAS = 47.5, 49.5
+A1_P, A1_N = 52.5, 57.0
+REFERENCE = 55.5
+A3_BIAS, BASE_BIAS = 56.5, 58.5
 
-SPINES = [0, 76, 140, 180, 244, 308, 384]
-FI, A1, A2, A3, FQ = 38, 108, 212, 276, 346
+SPINES = [0, 53, 106, 146, 199, 252, 305]
+FI, A1, A2, A3, FQ = 26.5, 79.5, 172.5, 225.5, 278.5
 
 
 def mirror(x, nx, res_w, role):
@@ -224,26 +252,43 @@ def mirror(x, nx, res_w, role):
     return q, ring
 
 
-def tail(q, source, width=2.0):
-    """Mirror collector up to the cascode sources."""
-    x1, x2 = max(q["mid"] - width, q["x1"]), min(q["mid"] + width, q["x2"])
-    jumper(x1, x2, q["c"], source[1::2])
+def tail(q, source):
+    """Mirror collector to a cascode's source strap. Returns the Metal2 over the collector."""
+    x1, x2 = max(q["x1"], min(source.left, q["x2"] - 2)), min(q["x2"], max(source.right, q["x1"] + 2))
+    rect("m2", min(x1, source.left), q["c"][0], max(x2, source.right), q["c"][1])
+    cuts("via1", x1, q["c"][0], x2, q["c"][1])
+    rect("m2", source.left, q["c"][0], source.right, source.top)
+    cuts("via1", *edges(source))
+    return min(x1, source.left), max(x2, source.right)
 
 
-def bleeder(x, y, node_left, source):
-    """The 18.96 um rppd beside a mirror, laid flat: one pin down to ground, the other up to the cascode sources."""
+def bleeder(x, y, node_left, q, pad):
+    """The 18.96 um rppd laid flat in the mirror row: one pin down to ground, the other over to its mirror's
+    collector pad."""
     left, right = resistor(x, y, 0.5, 18.96, turn=True)
     node, ground = (left, right) if node_left else (right, left)
-    for pin, (y1, y2) in ((ground, (GND_STRAP[1] - 2, GND_STRAP[1] - 1)), (node, source[1::2])):
-        middle = (pin[0] + pin[2]) / 2
-        rect("m2", middle - 0.25, min(pin[1], y1), middle + 0.25, max(pin[3], y2))
-        cuts("via1", *pin)
-        cuts("via1", middle - 0.25, y1, middle + 0.25, y2)
+    middle = (ground[0] + ground[2]) / 2
+    rect("m2", middle - 0.25, GND_STRAP[1] - 2, middle + 0.25, ground[3])
+    cuts("via1", *ground)
+    cuts("via1", middle - 0.25, GND_STRAP[1] - 2, middle + 0.25, GND_STRAP[1] - 1)
+    middle = (node[0] + node[2]) / 2
+    rect("m2", middle - 0.25, node[1], middle + 0.25, q["c"][1])
+    cuts("via1", *node)
+    rect("m2", min(middle - 0.25, pad[1]), q["c"][0], max(middle + 0.25, pad[0]), q["c"][1])
+
+
+def feed(drain, pin):
+    """Metal2 from a cascode's drain strap up to JOIN, across and up onto an emitter resistor pin."""
+    rect("m2", drain.left, drain.bottom, drain.right, JOIN + 0.3)
+    cuts("via1", *edges(drain))
+    rect("m2", min(drain.left, pin[0]), JOIN - 0.3, max(drain.right, pin[2]), JOIN + 0.3)
+    rect("m2", pin[0], JOIN - 0.3, pin[2], pin[3])
+    cuts("via1", *pin)
 
 
 def pair(spine, axis, load_l, emitter_w, emitter_x):
-    """Pair with a dummy at each end, its loads above (collectors straight to VCC when there are none) and
-    its emitter resistors below, all in one ptap ring."""
+    """Pair with a dummy at each end, its loads above and its emitter resistors below, all in one ptap ring.
+    The loads reach VCC on a narrow feed at their outer edges, clear of the collector taps."""
     (left, right), ring = npn_row(axis - 19.8, Y_PAIR, 4, "dlrd")
     group = (ring[0] - 2.0, GROUP[0], ring[2] + 2.0, GROUP[1])
     ptap_ring(*group)
@@ -251,15 +296,15 @@ def pair(spine, axis, load_l, emitter_w, emitter_x):
     rect("m1", ring[2], ring[1], group[2], ring[1] + 0.5)
     arm(group, spine)
     emitters = []
-    for q, x in zip((left, right), emitter_x):
+    for side, q, x in ((-1, left, emitter_x[0]), (1, right, emitter_x[1])):
+        q["tap"] = q["mid"] - 1.3 * side
         if load_l:
             bottom, top = resistor(q["mid"] - 2, Y_LOAD, 4, load_l)
             jumper(bottom[0], bottom[2], q["c"], (bottom[1], bottom[3]))
-            rect("m2", top[0], top[1], top[2], VCC_STRAP[0] + 1)
+            rect("m2", *top)
             cuts("via1", *top)
-        else:
-            rect("m2", q["mid"] - 2, q["c"][0], q["mid"] + 2, VCC_STRAP[0] + 1)
-            cuts("via1", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1])
+            outer = top[0] if side < 0 else top[2] - 1.5
+            rect("m2", outer, top[1], outer + 1.5, VCC_STRAP[0] + 1)
         bottom, top = resistor(x, Y_EMITTER, emitter_w, 0.5)
         x1, x2 = max(q["x1"], top[0]), min(q["x2"], top[2])
         rect("m2", x1, top[1], x2, q["e"][1])
@@ -269,36 +314,52 @@ def pair(spine, axis, load_l, emitter_w, emitter_x):
 
 
 def amplifier(spine, axis, load_l, emitter_w):
-    """One gain stage: pair, loads and emitter resistors over its tail."""
+    """One gain stage: pair, loads and emitter resistors over its cascode, mirror and bleeder."""
     left, right, (e1, e2) = pair(spine, axis, load_l, emitter_w, (axis - 0.6 - emitter_w, axis + 0.6))
-    cascode = mos(axis - 26.71, Y_MOS, 320, 64)
-    arm(cascode["ring"], spine)
-    # the emitter resistors meet in the middle, then down to the cascode drains
     rect("m1", e1[0], e1[1], e2[2], e2[3])
-    jumper(axis - 1.5, axis + 1.5, cascode["drain"][1::2], (e1[1], e1[3]))
-    q, ring = mirror(spine + 5, 10, 10, "l")
+    sink = cascode(axis, Y_LOW, 320, 8)
+    arm(edges(sink["ring"]), spine)
+    feed(sink["drain"], (axis - 1.5, e1[1], axis + 1.5, e1[3]))
+    q, ring = mirror(axis - 21.5, 10, 10, "l")
     arm(ring, spine)
-    tail(q, cascode["source"])
-    bleeder(spine + 60, Y_BLEED, True, cascode["source"])
+    pad = tail(q, sink["source"])
+    bleeder(axis + 19.87, Y_BLEED, True, q, pad)
     return left, right
 
 
-def followers(spine, axis):
-    """Emitter-follower pair, each follower over its own sink (cascode, mirror, bleeder)."""
-    left, right, emitters = pair(spine, axis, None, 1.15, (axis - 9.075, axis + 7.925))
-    for side, q, emitter in ((-1, left, emitters[0]), (1, right, emitters[1])):
-        centre = axis + 19 * side
-        cascode = mos(centre - 13.43, Y_MOS, 160, 32)
-        arm(cascode["ring"], spine if side < 0 else spine + 76)
-        jumper(emitter[0], emitter[2], cascode["drain"][1::2], (emitter[1], emitter[3]))
-        sink, ring = mirror(centre - 3.7, 5, 5, "l" if side < 0 else "r")
-        arm(ring, spine if side < 0 else spine + 76)
-        tail(sink, cascode["source"])
-        # the two bleeders lie flat in the middle, one above the other
-        if side < 0:
-            bleeder(axis + 7.96, 9.0, True, cascode["source"])
+def followers(spines, axis, jog=False):
+    """Emitter-follower pair over two stacked sinks. The right follower's cascode is in the lower row with its
+    mirror on the left, the left follower's in the upper row with its mirror on the right, so each strap has
+    a clear way down to its mirror or up to its emitter resistor."""
+    left, right, (e1, e2) = pair(spines[0], axis, None, 1.15, (axis - 9.075, axis + 7.925))
+    for side, q in ((-1, left), (1, right)):
+        rect("m2", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1] + 1)
+        cuts("via1", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1])
+        outer = q["mid"] - 2 if side < 0 else q["mid"] + 0.5
+        if jog and side > 0:
+            # past the base riser, because the Q coupling capacitor stands over the collector
+            rect("m2", q["mid"] - 2, q["c"][0], q["mid"] + 2, 60.0)
+            rect("m2", q["mid"] - 2, 59.2, q["mid"] + 7.575, 60.0)
+            outer = q["mid"] + 6.075
+            rect("m2", outer, 59.2, outer + 1.5, VCC_STRAP[0] + 1)
         else:
-            bleeder(axis + 11.0, Y_BLEED, False, cascode["source"])
+            rect("m2", outer, q["c"][0], outer + 1.5, VCC_STRAP[0] + 1)
+    low = cascode(axis, Y_LOW, 160, 4)
+    high = cascode(axis + 1.5, Y_HIGH, 160, 4, source_left=False)
+    arm(edges(low["ring"]), spines[0])
+    arm(edges(high["ring"]), spines[0])
+    feed(low["drain"], e2)
+    feed(high["drain"], e1)
+    gate = high["pads"][0].center().x
+    rect("m3", gate - 0.15, CASCODE_GATE, gate + 0.15, high["pads"][0].center().y)
+    sink, ring = mirror(axis - 21.5, 5, 5, "l")
+    arm(ring, spines[0])
+    pad = tail(sink, low["source"])
+    bleeder(axis + 9.29, 9.0, True, sink, pad)
+    sink, ring = mirror(axis + 14.8, 5, 5, "r")
+    arm(ring, spines[1])
+    pad = tail(sink, high["source"])
+    bleeder(axis + 13.0, Y_BLEED, False, sink, pad)
     return left, right
 
 
@@ -311,74 +372,85 @@ cuts("via1", SPINES[0], GND_STRAP[0] + 0.5, SPINES[-1], GND_STRAP[0] + 1.6)
 for layer in ("m2", "m3"):
     rect(layer, SPINES[0], VCC_STRAP[0], SPINES[-1], VCC_STRAP[1])
 cuts("via2", SPINES[0], VCC_STRAP[1] - 1.6, SPINES[-1], VCC_STRAP[1] - 0.5)
+for x in SPINES:
+    rect("m1", x - 0.75, GND_STRAP[0], x + 0.75, GROUP[1])
 
-# Columns from left to right are the I followers, A1, bias and input, A2, A3 and the Q followers.
-# Resistor and capacitor sizes are the schematic's rounded to the 5 nm grid (18.962 um to 18.96 um, for
-# example), because the PCells draw a size as given and the deck refuses shapes off the grid.
-follow_1, follow_2 = followers(SPINES[0], FI)
+# Columns from left to right are the I followers, A1, bias and input, A2, A3 and the Q followers, with the
+# Q path's columns side by side. Resistor and capacitor sizes are the schematic's rounded to the 5 nm grid
+# (18.962 um to 18.96 um, for example), because the PCells draw a size as given and the deck refuses shapes
+# off the grid.
+follow_1, follow_2 = followers(SPINES[0:2], FI)
 a1_p, a1_n = amplifier(SPINES[1], A1, 0.885, 8)
-a2_n, a2_p = amplifier(SPINES[3], A2, 1.27, 8)
-# A3 is drawn with QA3B on the left, which puts each A3 base under its own coupling capacitor
-a3_p, a3_n = amplifier(SPINES[4], A3, 5.885, 13.33)
-follow_3, follow_4 = followers(SPINES[5], FQ)
+a2_n, a2_p = amplifier(SPINES[4], A2, 1.27, 8)
+# A3 is drawn with QA3B on the left, so neither coupling pair crosses over itself
+a3_p, a3_n = amplifier(SPINES[5], A3, 5.885, 13.33)
+follow_3, follow_4 = followers(SPINES[5:7], FQ, jog=True)
 
 # bias and input column
-bias_q, bias_ring = mirror(146, 1, 1, "l")
+bias_q, bias_ring = mirror(110.7, 1, 1, "l")
 arm(bias_ring, SPINES[2])
-bias_mos = mos(143.4, CASCODE_GATE - 0.37 - 5.33, 32, 6)
-tail(bias_q, bias_mos["source"])
-rect("m1", bias_mos["source"][2], bias_mos["source"][1], 151.01, bias_mos["source"][3])
-bleeder(170, Y_BLEED, True, bias_mos["source"])
-vbn, filtered = resistor(154, MIRROR_BASE - 0.885 - 0.28, 4, 0.885)
+bias_mos = cascode(120.25, Y_LOW, 32, 2)
+arm(edges(bias_mos["ring"]), SPINES[2])
+pad = tail(bias_q, bias_mos["source"])
+bleeder(135.09, Y_BLEED, True, bias_q, pad)
+vbn, filtered = resistor(120, MIRROR_BASE - 0.885 - 0.28, 4, 0.885)
 stack(*filtered, "m1", "m3")
 # cascode gate divider, RD2 standing on the ground strap
-_, divider_low = resistor(177, Y_TAIL_RES, 0.5, 33.19)
-divider_mid, divider_top = resistor(177, 41.3, 0.5, 4.73)
+_, divider_low = resistor(143, Y_TAIL_RES, 0.5, 33.19)
+divider_mid, divider_top = resistor(143, 40.6, 0.5, 4.73)
 rect("m1", divider_low[0], divider_low[1], divider_mid[2], divider_mid[3])
-rect("m2", 177.0, divider_top[1], 177.5, VCC_STRAP[0] + 1)
+rect("m2", 143.0, divider_top[1], 143.5, VCC_STRAP[0] + 1)
 cuts("via1", *divider_top)
-via(177.25, (divider_low[1] + divider_mid[3]) / 2, "m1", "m4")
-via(177.25, CASCODE_GATE, "m3", "m4")
-# RI1 stands on the split track. RI2 lies flat and the reference track runs 9 um higher, because the
-# two tracks side by side coupled 12 fF between the input and its reference.
-low, high = resistor(163, 37.9, 0.5, 7.425)
-via(163.25, (low[1] + low[3]) / 2, "m1", "m3")
-via(163.25, (high[1] + high[3]) / 2, "m1", "m4")
-riser(163.25, (high[1] + high[3]) / 2, BASE_BIAS)
-via(163.25, BASE_BIAS, "m3", "m4")
-reference_pin, bias_pin = resistor(161.0, 43.0, 0.5, 7.425, turn=True)
+via(143.25, (divider_low[1] + divider_mid[3]) / 2, "m1", "m4")
+riser(143.25, CASCODE_GATE, (divider_low[1] + divider_mid[3]) / 2)
+via(143.25, CASCODE_GATE, "m3", "m4")
+# RI1 stands on the split track, RI2 lies flat below the reference track
+low, high = resistor(133.25, SPLIT + 0.215, 0.5, 7.425)
+via(133.5, (low[1] + low[3]) / 2, "m1", "m3")
+via(133.5, (high[1] + high[3]) / 2, "m1", "m4")
+riser(133.5, (high[1] + high[3]) / 2, BASE_BIAS)
+via(133.5, BASE_BIAS, "m3", "m4")
+reference_pin, bias_pin = resistor(126.0, 50.8, 0.5, 7.425, turn=True)
 for pin, net in ((reference_pin, REFERENCE), (bias_pin, BASE_BIAS)):
     x = (pin[0] + pin[2]) / 2
-    via(x, 43.25, "m1", "m4")
-    riser(x, 43.25, net)
+    via(x, 51.05, "m1", "m4")
+    riser(x, 51.05, net)
     via(x, net, "m3", "m4")
-low, high = resistor(166.5, 49.9, 1, 2.5)
-via(167.0, (low[1] + low[3]) / 2, "m1", "m3")
+# RB3 from VCC stands on the base bias track, RB4 to the A3 bias lies flat
+low, high = resistor(136.5, BASE_BIAS + 0.215, 1, 2.5)
+via(137.0, (low[1] + low[3]) / 2, "m1", "m3")
+rect("m2", *high)
+rect("m2", 136.75, high[1], 137.25, VCC_STRAP[0] + 1)
 cuts("via1", *high)
-left, right = resistor(172, 43.5, 1, 2.04, turn=True)
+left, right = resistor(140.5, 52.2, 1, 2.04, turn=True)
 for pin, net in ((left, BASE_BIAS), (right, A3_BIAS)):
     x = (pin[0] + pin[2]) / 2
-    via(x, 44.0, "m1", "m4")
-    riser(x, 44.0, net)
+    via(x, 52.7, "m1", "m4")
+    riser(x, 52.7, net)
     via(x, net, "m3", "m4")
-via(146, (bias_mos["drain"][1] + bias_mos["drain"][3]) / 2, "m1", "m4")
-via(146, A3_BIAS, "m3", "m4")
+drain = bias_mos["drain"].center()
+via(drain.x, drain.y, "m1", "m4")
+via(drain.x, A3_BIAS, "m3", "m4")
 
 # buses and tracks between the columns
-track(MIRROR_BASE, 13.45, 370.55)
-track(CASCODE_GATE, 4.67, 379.33)
+track(MIRROR_BASE, 3.15, 302.55)
+track(CASCODE_GATE, 6.0, 299.0)
 track(SPLIT, a1_n["base"], a2_n["base"], 0.3)
 track(REFERENCE, a1_p["base"], a2_p["base"], 0.3)
 for x in (a1_p["base"], a2_p["base"]):
     via(x, SPLIT, "m3", "m4")
     riser(x, SPLIT, REFERENCE)
     via(x, REFERENCE, "m3", "m4")
-track(A3_BIAS, 146, max(a3_p["base"], a3_n["base"]))
-track(BASE_BIAS, 158, follow_4["base"])
+track(A3_BIAS, drain.x, a3_n["base"])
+track(BASE_BIAS, bias_pin[0], follow_4["base"])
+# A1 outputs straight to the I follower bases, A1_N on Metal4 up past the reference track
+via(a1_p["tap"], TAP, "m2", "m3")
+rect("m3", a1_p["tap"] - 0.15, TAP, a1_p["tap"] + 0.15, A1_P)
+via(a1_n["tap"], TAP, "m2", "m4")
+riser(a1_n["tap"], TAP, A1_N)
+via(a1_n["tap"], A1_N, "m3", "m4")
 for q, follower, y in ((a1_p, follow_1, A1_P), (a1_n, follow_2, A1_N)):
-    via(q["mid"], TAP, "m2", "m3")
-    rect("m3", q["mid"] - 0.15, TAP, q["mid"] + 0.15, y)
-    track(y, follower["base"], q["mid"], 0.3)
+    track(y, follower["base"], q["tap"], 0.3)
     via(follower["base"], y, "m3", "m4")
     riser(follower["base"], SPLIT, y)
     via(follower["base"], SPLIT, "m3", "m4")
@@ -389,96 +461,80 @@ for q, net in ((a3_n, A3_BIAS), (a3_p, A3_BIAS), (follow_3, BASE_BIAS), (follow_
     via(q["base"], (low[1] + low[3]) / 2, "m1", "m4")
     via(q["base"], (high[1] + high[3]) / 2, "m1", "m3")
     via(q["base"], SPLIT, "m3", "m4")
-for q in (a2_n, a2_p, a3_n, a3_p):
-    via(q["mid"], TAP, "m2", "m4")
 
-# capacitors above the supply strap, each reached through a Metal3 jog at its own level
-LEVEL = 60.5
-CAP_Y = 68.1
-TOP_STRAP = (106.5, 108.5)
-
-
-def level(k):
-    return LEVEL + k
-
-
-def top_tab(x, y, cap_y=CAP_Y, low="m3"):
-    via(x, y, low, "tm1")
-    rect("tm1", x - 0.85, y, x + 0.85, cap_y + 0.5)
-
-
-def bottom_tab(x, y, cap_y=CAP_Y, low="m3"):
-    via(x, y, low, "m5")
-    rect("m5", x - 0.4, y, x + 0.4, cap_y - 0.3)
-
-
-def ground_tab(x, plate_top):
-    rect("m5", x - 0.5, plate_top, x + 0.5, TOP_STRAP[1])
-    stack(x - 0.5, TOP_STRAP[0], x + 0.5, TOP_STRAP[1], "m1", "m5")
-
-
-def jog(k, riser_x, riser_from, *tabs):
-    riser(riser_x, riser_from, level(k))
-    via(riser_x, level(k), "m3", "m4")
-    track(level(k), min(riser_x, *tabs), max(riser_x, *tabs), 0.3)
-
-
-for x, size, net_x, net_y, k in ((3, 36.51, 160, MIRROR_BASE, 0), (43, 25.82, 177.25, CASCODE_GATE, 1),
-                                 (72, 25.82, 158, BASE_BIAS, 2), (101, 25.82, 146, 28.64, 3),
-                                 (160.5, 17.32, 153.295, 43.25, 4)):
-    capacitor(x, CAP_Y, size)
-    tab = x + size - 2.5 if size > 20 else x + 2.5
-    top_tab(tab, level(k))
-    jog(k, net_x, net_y, tab)
-    ground_tab(x + size / 2, CAP_Y + size + 0.6)
-for x, y in ((160, MIRROR_BASE), (158, BASE_BIAS), (148, SPLIT)):
-    via(x, y, "m3", "m4")
-capacitor(141.5, CAP_Y, 16.33)
-riser(148, SPLIT, level(5))
-bottom_tab(148, level(5), low="m4")
-
-# The A2 to A3 couplings stand on the A3 base risers, so the long jogs are on the low-impedance A2 side.
-# Complementary jogs are kept levels apart where they run side by side.
-for x, base in ((252.0, a3_p["base"]), (285.86, a3_n["base"])):
-    capacitor(x, CAP_Y, 14.14)
-    riser(base, SPLIT, level(6))
-    bottom_tab(base, level(6), low="m4")
-jog(0, a2_n["mid"], TAP, 253.5)
-top_tab(253.5, level(0))
-jog(3, a2_p["mid"], TAP, 298.5)
-top_tab(298.5, level(3))
-for x, top_k, bottom_k, collector, follower in ((304, 1, 0, a3_p, follow_3), (318, 5, 2, a3_n, follow_4)):
-    capacitor(x, CAP_Y, 10)
-    top_tab(x + 1.5, level(top_k))
-    bottom_tab(x + 8.5, level(bottom_k))
-    jog(top_k, collector["mid"], TAP, x + 1.5)
-    jog(bottom_k, follower["base"], SPLIT, x + 8.5)
-for ring in ((250.4, 66.5, 301.6, 83.8), (302.4, 66.5, 329.6, 79.6)):
-    ptap_ring(*ring)
-
-# The A3 pole capacitors lie over the A3 loads beside the collector taps, so the A3 outputs need no
-# long riser. Their bottom plates are ground and shield what runs beneath.
+# A3 pole capacitors over the A3 loads, beside the collector taps. Their bottom plates are ground.
+POLE_TAP = 56.0
 for q, side in ((a3_p, -1), (a3_n, 1)):
     x = q["mid"] - 2.08 - 7.745 if side < 0 else q["mid"] + 2.08
     ground = q["mid"] + 11.925 * side
-    capacitor(x, 43.1, 7.745)
-    riser(q["mid"], TAP, 47.0)
-    via(q["mid"], 47.0, "m4", "tm1")
-    rect("tm1", q["mid"], 46.15, x + 7.5 if side < 0 else x + 0.25, 47.85)
-    rect("m5", ground, 50.65, x - 0.55 if side < 0 else x + 8.295, 51.35)
-    stack(ground - 0.35, 50.755, ground + 0.35, 51.255, "m1", "m5")
+    capacitor(x, 52.1, 7.745)
+    via(q["tap"], POLE_TAP, "m4", "tm1")
+    rect("tm1", q["tap"], POLE_TAP - 0.85, x + 7.5 if side < 0 else x + 0.25, POLE_TAP + 0.85)
+    rect("m5", ground, 59.65, x - 0.55 if side < 0 else x + 8.295, 60.35)
+    stack(ground - 0.35, GROUP[1] - 0.5, ground + 0.35, GROUP[1], "m1", "m5")
 
-# ground spines tie the two ground straps, the rings and the capacitor plates together
-for x in SPINES:
-    rect("m1", x - 0.75, GND_STRAP[0], x + 0.75, TOP_STRAP[1])
-rect("m1", SPINES[0], TOP_STRAP[0], SPINES[-1], TOP_STRAP[1])
+# The couplings from A2 to A3 and from A3 to the Q followers stand in one row above the A3 and Q follower
+# columns, each top plate beside its base riser. The bottom plates are on the collector side, where the
+# load is lower, and each collector reaches its bottom plate on a lane of its own below the row. The
+# lanes run in the order that lets every lane end rise into its plate without crossing another on its
+# layer, and the two lanes of one pair are 3 um apart.
+CAP_Q = 67.5
+PLATE_TAP = 68.6
+BASE_JOG = 59.3
+for q, x, size in ((a3_p, A3 - 25.7, 14.14), (a3_n, A3 + 11.56, 14.14), (follow_3, A3 + 31.4, 10),
+                   (follow_4, A3 + 52.0, 10)):
+    plate = capacitor(x, CAP_Q, size)
+    x = q["base"]
+    plate = plate.right - 0.5 if plate.right < x else plate.left + 0.5
+    # Metal4 past the base resistor and the bias tracks, then Metal3 across the lanes
+    riser(x, SPLIT, BASE_JOG)
+    via(x, BASE_JOG, "m3", "m4")
+    rect("m3", x - 0.15, BASE_JOG, x + 0.15, PLATE_TAP)
+    via(x, PLATE_TAP, "m3", "tm1")
+    rect("tm1", min(x, plate), PLATE_TAP - 0.85, max(x, plate), PLATE_TAP + 0.85)
+for q, level, end, layer in ((a3_n, 61.4, A3 + 52.2, "m4"), (a2_p, 62.9, A3 + 11.8, "m5"),
+                             (a3_p, 64.4, A3 + 31.6, "m4"), (a2_n, 65.9, A3 - 25.5, "m5")):
+    x = q["tap"]
+    if q in (a2_p, a2_n):
+        via(x, TAP, "m2", "m4")
+    riser(x, TAP, level)
+    if layer == "m5":
+        via(x, level, "m4", "m5")
+        rect("m5", x - 0.15, level - 0.15, end + 0.15, level + 0.15)
+        rect("m5", end - 0.15, level - 0.15, end + 0.15, CAP_Q - 0.3)
+    else:
+        rect("m4", x - 0.15, level - 0.15, end + 0.15, level + 0.15)
+        riser(end, level, CAP_Q - 0.4)
+        via(end, CAP_Q - 0.4, "m4", "m5")
+via(a3_p["tap"], TAP, "m2", "m4")
+via(a3_n["tap"], TAP, "m2", "m4")
+for ring in ((A3 - 27.3, 65.9, A3 + 27.3, 82.9), (A3 + 29.8, 65.9, A3 + 64.6, 78.3)):
+    ptap_ring(*ring)
+
+# Decoupling and input capacitors in a row over the I follower, A1 and bias columns. Each top plate is
+# reached from a riser just below its lower edge, and each bottom plate of ground drops to a ring or a spine.
+CAP_BIAS = 63.0
+BIAS_TAP = 61.0
+for x, size, net_x, net_y, ground in ((0.6, 36.51, 9.0, MIRROR_BASE, 12.0), (39.7, 25.82, 44.0, CASCODE_GATE, 53.0),
+                                      (68.1, 17.32, 70.5, REFERENCE, 79.5),
+                                      (88.0, 16.33, 97.0, SPLIT, None),
+                                      (106.9, 25.82, drain.x, drain.y, 106.0),
+                                      (135.3, 25.82, 155.0, BASE_BIAS, 146.0)):
+    plate = capacitor(x, CAP_BIAS, size)
+    via(net_x, net_y, "m3", "m4")
+    riser(net_x, net_y, BIAS_TAP)
+    via(net_x, BIAS_TAP, "m3", "tm1")
+    rect("tm1", net_x - 0.85, BIAS_TAP, net_x + 0.85, plate.bottom + 0.5)
+    if ground is not None:
+        rect("m5", ground - 0.35, GROUP[1] - 0.5, ground + 0.35, CAP_BIAS - 0.3)
+        stack(ground - 0.35, GROUP[1] - 0.5, ground + 0.35, GROUP[1], "m1", "m5")
 
 # ports
-label("IN", "tm1", 141.5 + 8.0, CAP_Y + 8.0)
+label("IN", "m5", 88.0 + 8.0, CAP_BIAS + 8.0)
 for name, q in (("VIP", follow_1), ("VIN", follow_2), ("VQP", follow_3), ("VQN", follow_4)):
     label(name, "m2", q["mid"], sum(q["e"]) / 2)
 label("VBN", "m1", (vbn[0] + vbn[2]) / 2, (vbn[1] + vbn[3]) / 2)
-label("VCC", "m2", 192, sum(VCC_STRAP) / 2)
-label("GND", "m1", 192, sum(GND_STRAP) / 2)
+label("VCC", "m2", 152, sum(VCC_STRAP) / 2)
+label("GND", "m1", 152, sum(GND_STRAP) / 2)
 
 LAYOUT.write(sys.argv[1])

@@ -39,7 +39,7 @@ C {lab_pin.sym} -380 600 0 0 {name=p23 lab=GND}
 C {sg13g2_pr/rppd.sym} -120 600 0 0 {name=RB1 w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 570 0 0 {name=p24 lab=bias_mirror_emitter}
 C {lab_pin.sym} -120 630 0 0 {name=p25 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 600 0 0 {name=MB1 l=0.45u w=32u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 600 0 0 {name=MB1 l=0.45u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 570 0 0 {name=p26 lab=a3_bias}
 C {lab_pin.sym} 140 600 0 0 {name=p27 lab=cascode_gate}
 C {lab_pin.sym} 180 630 0 0 {name=p28 lab=bias_mirror}
@@ -61,8 +61,8 @@ C {lab_pin.sym} 1560 570 0 0 {name=p38 lab=a3_bias}
 C {lab_pin.sym} 1560 630 0 0 {name=p39 lab=GND}
 T {T-junction, 400 fF coupling, 1.7 ns with the 4 kOhm feeds} -400 810 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -400 900 0 0 {name=CIN model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 870 0 0 {name=p40 lab=IN}
-C {lab_pin.sym} -400 930 0 0 {name=p41 lab=split}
+C {lab_pin.sym} -400 870 0 0 {name=p40 lab=split}
+C {lab_pin.sym} -400 930 0 0 {name=p41 lab=IN}
 C {sg13g2_pr/rppd.sym} -120 900 0 0 {name=RI1 w=5e-07 l=7.423e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 870 0 0 {name=p42 lab=base_bias}
 C {lab_pin.sym} -120 930 0 0 {name=p43 lab=split}
@@ -104,7 +104,7 @@ C {lab_pin.sym} -380 1500 0 0 {name=p73 lab=GND}
 C {sg13g2_pr/rppd.sym} -120 1500 0 0 {name=RA1T1 w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 1470 0 0 {name=p74 lab=a1_mirror_emitter}
 C {lab_pin.sym} -120 1530 0 0 {name=p75 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 1500 0 0 {name=MA1T l=0.45u w=320u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 1500 0 0 {name=MA1T l=0.45u w=320u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1470 0 0 {name=p76 lab=a1_tail}
 C {lab_pin.sym} 140 1500 0 0 {name=p77 lab=cascode_gate}
 C {lab_pin.sym} 180 1530 0 0 {name=p78 lab=a1_mirror}
@@ -144,7 +144,7 @@ C {lab_pin.sym} -380 2100 0 0 {name=p105 lab=GND}
 C {sg13g2_pr/rppd.sym} -120 2100 0 0 {name=RA2T1 w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 2070 0 0 {name=p106 lab=a2_mirror_emitter}
 C {lab_pin.sym} -120 2130 0 0 {name=p107 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 2100 0 0 {name=MA2T l=0.45u w=320u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 2100 0 0 {name=MA2T l=0.45u w=320u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2070 0 0 {name=p108 lab=a2_tail}
 C {lab_pin.sym} 140 2100 0 0 {name=p109 lab=cascode_gate}
 C {lab_pin.sym} 180 2130 0 0 {name=p110 lab=a2_mirror}
@@ -154,11 +154,11 @@ C {lab_pin.sym} 440 2070 0 0 {name=p112 lab=a2_mirror}
 C {lab_pin.sym} 440 2130 0 0 {name=p113 lab=GND}
 T {A3 input coupling, bases 0.26 V below VCC for VCE headroom} -400 2310 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -400 2400 0 0 {name=CA3C1 model=cap_cmim w=1.414e-05 l=1.414e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 2370 0 0 {name=p114 lab=a2_p}
-C {lab_pin.sym} -400 2430 0 0 {name=p115 lab=a3_base_a}
+C {lab_pin.sym} -400 2370 0 0 {name=p114 lab=a3_base_a}
+C {lab_pin.sym} -400 2430 0 0 {name=p115 lab=a2_p}
 C {sg13g2_pr/cap_cmim.sym} -120 2400 0 0 {name=CA3C2 model=cap_cmim w=1.414e-05 l=1.414e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} -120 2370 0 0 {name=p116 lab=a2_n}
-C {lab_pin.sym} -120 2430 0 0 {name=p117 lab=a3_base_b}
+C {lab_pin.sym} -120 2370 0 0 {name=p116 lab=a3_base_b}
+C {lab_pin.sym} -120 2430 0 0 {name=p117 lab=a2_n}
 C {sg13g2_pr/rppd.sym} 160 2400 0 0 {name=RA3B1 w=5e-07 l=3.577e-06 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 2370 0 0 {name=p118 lab=a3_bias}
 C {lab_pin.sym} 160 2430 0 0 {name=p119 lab=a3_base_a}
@@ -203,7 +203,7 @@ C {lab_pin.sym} -380 3000 0 0 {name=p149 lab=GND}
 C {sg13g2_pr/rppd.sym} -120 3000 0 0 {name=RA3T1 w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 2970 0 0 {name=p150 lab=a3_mirror_emitter}
 C {lab_pin.sym} -120 3030 0 0 {name=p151 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 3000 0 0 {name=MA3T l=0.45u w=320u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 3000 0 0 {name=MA3T l=0.45u w=320u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2970 0 0 {name=p152 lab=a3_tail}
 C {lab_pin.sym} 140 3000 0 0 {name=p153 lab=cascode_gate}
 C {lab_pin.sym} 180 3030 0 0 {name=p154 lab=a3_mirror}
@@ -213,11 +213,11 @@ C {lab_pin.sym} 440 2970 0 0 {name=p156 lab=a3_mirror}
 C {lab_pin.sym} 440 3030 0 0 {name=p157 lab=GND}
 T {Q follower coupling. The bases sit near the A1 output level, so all four followers and their cascodes share one operating point} -400 3210 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -400 3300 0 0 {name=CQC1 model=cap_cmim w=1e-05 l=1e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 3270 0 0 {name=p158 lab=a3_p}
-C {lab_pin.sym} -400 3330 0 0 {name=p159 lab=vqp_base}
+C {lab_pin.sym} -400 3270 0 0 {name=p158 lab=vqp_base}
+C {lab_pin.sym} -400 3330 0 0 {name=p159 lab=a3_p}
 C {sg13g2_pr/cap_cmim.sym} -120 3300 0 0 {name=CQC2 model=cap_cmim w=1e-05 l=1e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} -120 3270 0 0 {name=p160 lab=a3_n}
-C {lab_pin.sym} -120 3330 0 0 {name=p161 lab=vqn_base}
+C {lab_pin.sym} -120 3270 0 0 {name=p160 lab=vqn_base}
+C {lab_pin.sym} -120 3330 0 0 {name=p161 lab=a3_n}
 C {sg13g2_pr/rppd.sym} 160 3300 0 0 {name=RQB1 w=5e-07 l=3.577e-06 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 3270 0 0 {name=p162 lab=base_bias}
 C {lab_pin.sym} 160 3330 0 0 {name=p163 lab=vqp_base}
@@ -257,7 +257,7 @@ C {lab_pin.sym} -120 3930 0 0 {name=p195 lab=GND}
 C {sg13g2_pr/rppd.sym} 160 3900 0 0 {name=RS13 w=1.15e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 3870 0 0 {name=p196 lab=VIP}
 C {lab_pin.sym} 160 3930 0 0 {name=p197 lab=vip_drain}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 3900 0 0 {name=MS1 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 3900 0 0 {name=MS1 l=0.45u w=160u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 3870 0 0 {name=p198 lab=vip_drain}
 C {lab_pin.sym} 420 3900 0 0 {name=p199 lab=cascode_gate}
 C {lab_pin.sym} 460 3930 0 0 {name=p200 lab=vip_mirror}
@@ -277,7 +277,7 @@ C {lab_pin.sym} -120 4230 0 0 {name=p209 lab=GND}
 C {sg13g2_pr/rppd.sym} 160 4200 0 0 {name=RS23 w=1.15e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 4170 0 0 {name=p210 lab=VIN}
 C {lab_pin.sym} 160 4230 0 0 {name=p211 lab=vin_drain}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 4200 0 0 {name=MS2 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 4200 0 0 {name=MS2 l=0.45u w=160u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 4170 0 0 {name=p212 lab=vin_drain}
 C {lab_pin.sym} 420 4200 0 0 {name=p213 lab=cascode_gate}
 C {lab_pin.sym} 460 4230 0 0 {name=p214 lab=vin_mirror}
@@ -297,7 +297,7 @@ C {lab_pin.sym} -120 4530 0 0 {name=p223 lab=GND}
 C {sg13g2_pr/rppd.sym} 160 4500 0 0 {name=RS33 w=1.15e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 4470 0 0 {name=p224 lab=VQP}
 C {lab_pin.sym} 160 4530 0 0 {name=p225 lab=vqp_drain}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 4500 0 0 {name=MS3 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 4500 0 0 {name=MS3 l=0.45u w=160u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 4470 0 0 {name=p226 lab=vqp_drain}
 C {lab_pin.sym} 420 4500 0 0 {name=p227 lab=cascode_gate}
 C {lab_pin.sym} 460 4530 0 0 {name=p228 lab=vqp_mirror}
@@ -317,7 +317,7 @@ C {lab_pin.sym} -120 4830 0 0 {name=p237 lab=GND}
 C {sg13g2_pr/rppd.sym} 160 4800 0 0 {name=RS43 w=1.15e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 4770 0 0 {name=p238 lab=VQN}
 C {lab_pin.sym} 160 4830 0 0 {name=p239 lab=vqn_drain}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 4800 0 0 {name=MS4 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 4800 0 0 {name=MS4 l=0.45u w=160u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 4770 0 0 {name=p240 lab=vqn_drain}
 C {lab_pin.sym} 420 4800 0 0 {name=p241 lab=cascode_gate}
 C {lab_pin.sym} 460 4830 0 0 {name=p242 lab=vqn_mirror}
