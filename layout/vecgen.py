@@ -228,7 +228,9 @@ Y_PAIR = 47.43
 Y_LOAD = 52.44
 GROUP = (40.44, 60.255)
 TAP = 51.6              # where a collector is taken up from its load jumper
-VCC_STRAP = (100.8, 106.8)
+# A3 and the Q followers are stacked over A2, each group this much higher than A2's
+A3_UP, FQ_UP = 38.16, 72.06
+VCC_STRAP = (133.0, 139.0)
 
 # horizontal Metal3 buses and tracks
 MIRROR_BASE = Y_MIRROR - 1.14
@@ -239,7 +241,8 @@ REFERENCE = 55.5
 A3_BIAS, BASE_BIAS = 56.5, 58.5
 
 SPINES = [0, 53, 106, 146, 199, 252, 305]
-FI, A1, A2, A3, FQ = 26.5, 79.5, 172.5, 225.5, 278.5
+FI, A1, Q, SINKS, A3_TAIL = 26.5, 79.5, 172.5, 225.5, 278.5
+RAIL = 24.75            # the VCC rails of the stack, either side of its axis
 
 
 def mirror(x, nx, res_w, role):
@@ -286,26 +289,31 @@ def feed(drain, pin):
     cuts("via1", *pin)
 
 
-def pair(spine, axis, load_l, emitter_w, emitter_x):
+def pair(spine, axis, load_l, emitter_w, emitter_x, up=0.0, rails=False):
     """Pair with a dummy at each end, its loads above and its emitter resistors below, all in one ptap ring.
-    The loads reach VCC on a narrow feed at their outer edges, clear of the collector taps."""
-    (left, right), ring = npn_row(axis - 19.8, Y_PAIR, 4, "dlrd")
-    group = (ring[0] - 2.0, GROUP[0], ring[2] + 2.0, GROUP[1])
+    Each collector reaches its load on a narrow jumper at the inner side, away from the emitter's Metal2, and
+    each load reaches VCC at its outer side, straight up or, in the stack, out to the rails."""
+    (left, right), ring = npn_row(axis - 19.8, Y_PAIR + up, 4, "dlrd")
+    group = (ring[0] - 2.0, GROUP[0] + up, ring[2] + 2.0, GROUP[1] + up)
     ptap_ring(*group)
     rect("m1", group[0], ring[1], ring[0], ring[1] + 0.5)
     rect("m1", ring[2], ring[1], group[2], ring[1] + 0.5)
     arm(group, spine)
     emitters = []
     for side, q, x in ((-1, left, emitter_x[0]), (1, right, emitter_x[1])):
-        q["tap"] = q["mid"] - 1.3 * side
+        q["tap"] = q["mid"] - 1.25 * side
         if load_l:
-            bottom, top = resistor(q["mid"] - 2, Y_LOAD, 4, load_l)
-            jumper(bottom[0], bottom[2], q["c"], (bottom[1], bottom[3]))
+            bottom, top = resistor(q["mid"] - 2, Y_LOAD + up, 4, load_l)
+            jumper(q["tap"] - 0.75, q["tap"] + 0.75, q["c"], (bottom[1], bottom[3]))
             rect("m2", *top)
             cuts("via1", *top)
-            outer = top[0] if side < 0 else top[2] - 1.5
-            rect("m2", outer, top[1], outer + 1.5, VCC_STRAP[0] + 1)
-        bottom, top = resistor(x, Y_EMITTER, emitter_w, 0.5)
+            if rails:
+                x1, x2 = (axis - RAIL - 0.75, top[2]) if side < 0 else (top[0], axis + RAIL + 0.75)
+                rect("m2", x1, top[1], x2, top[3] + 0.3)
+            else:
+                outer = top[0] if side < 0 else top[2] - 1.5
+                rect("m2", outer, top[1], outer + 1.5, VCC_STRAP[0] + 1)
+        bottom, top = resistor(x, Y_EMITTER + up, emitter_w, 0.5)
         x1, x2 = max(q["x1"], top[0]), min(q["x2"], top[2])
         rect("m2", x1, top[1], x2, q["e"][1])
         cuts("via1", x1, top[1], x2, top[3])
@@ -313,9 +321,10 @@ def pair(spine, axis, load_l, emitter_w, emitter_x):
     return left, right, emitters
 
 
-def amplifier(spine, axis, load_l, emitter_w):
+def amplifier(spine, axis, load_l, emitter_w, rails=False):
     """One gain stage: pair, loads and emitter resistors over its cascode, mirror and bleeder."""
-    left, right, (e1, e2) = pair(spine, axis, load_l, emitter_w, (axis - 0.6 - emitter_w, axis + 0.6))
+    left, right, (e1, e2) = pair(spine, axis, load_l, emitter_w, (axis - 0.6 - emitter_w, axis + 0.6),
+                                 rails=rails)
     rect("m1", e1[0], e1[1], e2[2], e2[3])
     sink = cascode(axis, Y_LOW, 320, 8)
     arm(edges(sink["ring"]), spine)
@@ -327,29 +336,14 @@ def amplifier(spine, axis, load_l, emitter_w):
     return left, right
 
 
-def followers(spines, axis, jog=False):
-    """Emitter-follower pair over two stacked sinks. The right follower's cascode is in the lower row with its
-    mirror on the left, the left follower's in the upper row with its mirror on the right, so each strap has
-    a clear way down to its mirror or up to its emitter resistor."""
-    left, right, (e1, e2) = pair(spines[0], axis, None, 1.15, (axis - 9.075, axis + 7.925))
-    for side, q in ((-1, left), (1, right)):
-        rect("m2", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1] + 1)
-        cuts("via1", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1])
-        outer = q["mid"] - 2 if side < 0 else q["mid"] + 0.5
-        if jog and side > 0:
-            # past the base riser, because the Q coupling capacitor stands over the collector
-            rect("m2", q["mid"] - 2, q["c"][0], q["mid"] + 2, 60.0)
-            rect("m2", q["mid"] - 2, 59.2, q["mid"] + 7.575, 60.0)
-            outer = q["mid"] + 6.075
-            rect("m2", outer, 59.2, outer + 1.5, VCC_STRAP[0] + 1)
-        else:
-            rect("m2", outer, q["c"][0], outer + 1.5, VCC_STRAP[0] + 1)
+def sinks(spines, axis):
+    """Two emitter-follower sinks, stacked. The lower cascode has its mirror on the left, the upper one its
+    mirror on the right, so each strap has a clear way down to its mirror or up to its follower.
+    Returns the drain straps, lower then upper."""
     low = cascode(axis, Y_LOW, 160, 4)
     high = cascode(axis + 1.5, Y_HIGH, 160, 4, source_left=False)
     arm(edges(low["ring"]), spines[0])
     arm(edges(high["ring"]), spines[0])
-    feed(low["drain"], e2)
-    feed(high["drain"], e1)
     gate = high["pads"][0].center().x
     rect("m3", gate - 0.15, CASCODE_GATE, gate + 0.15, high["pads"][0].center().y)
     sink, ring = mirror(axis - 21.5, 5, 5, "l")
@@ -360,7 +354,29 @@ def followers(spines, axis, jog=False):
     arm(ring, spines[1])
     pad = tail(sink, high["source"])
     bleeder(axis + 13.0, Y_BLEED, False, sink, pad)
-    return left, right
+    return low["drain"], high["drain"]
+
+
+def followers(spines, axis, up=0.0):
+    """Emitter-follower pair, collectors straight up to VCC."""
+    left, right, emitters = pair(spines[0], axis, None, 1.15, (axis - 9.075, axis + 7.925), up=up)
+    for side, q in ((-1, left), (1, right)):
+        rect("m2", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1] + 1)
+        cuts("via1", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1])
+        outer = q["mid"] - 2 if side < 0 else q["mid"] + 0.5
+        rect("m2", outer, q["c"][0], outer + 1.5, VCC_STRAP[0] + 1)
+    return left, right, emitters
+
+
+def base_resistors(devices, net):
+    """Base resistors from a bias track standing on the base risers."""
+    for q in devices:
+        bottom_y = net - 0.2 - 3.575 - 0.43
+        low, high = resistor(q["base"] - 0.25, bottom_y, 0.5, 3.575)
+        riser(q["base"], q["base_y"], (low[1] + low[3]) / 2)
+        via(q["base"], q["base_y"], "m3", "m4")
+        via(q["base"], (low[1] + low[3]) / 2, "m1", "m4")
+        via(q["base"], (high[1] + high[3]) / 2, "m1", "m3")
 
 
 # supply straps and ground spines
@@ -373,18 +389,58 @@ for layer in ("m2", "m3"):
     rect(layer, SPINES[0], VCC_STRAP[0], SPINES[-1], VCC_STRAP[1])
 cuts("via2", SPINES[0], VCC_STRAP[1] - 1.6, SPINES[-1], VCC_STRAP[1] - 0.5)
 for x in SPINES:
-    rect("m1", x - 0.75, GND_STRAP[0], x + 0.75, GROUP[1])
+    rect("m1", x - 0.75, GND_STRAP[0], x + 0.75, GROUP[1] + (FQ_UP if x in (Q - 26.5, Q + 26.5) else 0))
 
-# Columns from left to right are the I followers, A1, bias and input, A2, A3 and the Q followers, with the
-# Q path's columns side by side. Resistor and capacitor sizes are the schematic's rounded to the 5 nm grid
-# (18.962 um to 18.96 um, for example), because the PCells draw a size as given and the deck refuses shapes
-# off the grid.
-follow_1, follow_2 = followers(SPINES[0:2], FI)
+# Columns from left to right are the I followers, A1, bias and input, the Q path, the Q follower sinks and
+# the A3 tail. The Q path is a stack on one axis: A2 at the bottom over its own tail, A3 above it and the Q
+# followers on top, with each coupling pair between two stages, so that every collector and base reaches
+# its capacitor plate on a short riser. Resistor and capacitor sizes are the schematic's rounded to the
+# 5 nm grid (18.962 um to 18.96 um, for example), because the PCells draw a size as given and the deck
+# refuses shapes off the grid.
+follow_1, follow_2, (e1, e2) = followers(SPINES[0:2], FI)
+drains = sinks(SPINES[0:2], FI)
+feed(drains[0], e2)
+feed(drains[1], e1)
 a1_p, a1_n = amplifier(SPINES[1], A1, 0.885, 8)
-a2_n, a2_p = amplifier(SPINES[4], A2, 1.27, 8)
-# A3 is drawn with QA3B on the left, so neither coupling pair crosses over itself
-a3_p, a3_n = amplifier(SPINES[5], A3, 5.885, 13.33)
-follow_3, follow_4 = followers(SPINES[5:7], FQ, jog=True)
+a2_n, a2_p = amplifier(SPINES[3], Q, 1.27, 8, rails=True)
+# A3 is drawn with QA3B on the left and each follower over its own A3 collector, so no coupling crosses over
+a3_p, a3_n, (e1, e2) = pair(SPINES[3], Q, 5.885, 13.33, (Q - 13.93, Q + 0.6), up=A3_UP, rails=True)
+rect("m1", e1[0], e1[1], e2[2], e2[3])
+junction = e1[1]
+follow_3, follow_4, (e1, e2) = followers(SPINES[3:5], Q, up=FQ_UP)
+for q, up in ((a3_p, A3_UP), (a3_n, A3_UP), (follow_3, FQ_UP), (follow_4, FQ_UP)):
+    q["base_y"] = SPLIT + up
+for x in (Q - RAIL, Q + RAIL):
+    rect("m2", x - 0.75, Y_LOAD + 1.27, x + 0.75, VCC_STRAP[0] + 1)
+
+# Q follower sinks, their drains up beside the stack and across on Metal4 under the follower group
+low, high = sinks(SPINES[4:6], SINKS)
+for drain, pin, level in ((high, e1, GROUP[0] + FQ_UP - 0.1), (low, e2, GROUP[0] + FQ_UP + 1.1)):
+    x = drain.center().x
+    rect("m2", drain.left, drain.bottom, drain.right, level + 0.3)
+    cuts("via1", *edges(drain))
+    stack(x - 0.5, level - 0.3, x + 0.5, level + 0.3, "m2", "m4")
+    rect("m4", pin[0], level - 0.3, x, level + 0.3)
+    rect("m4", pin[0], level - 0.3, pin[2], pin[3])
+    stack(*pin, "m1", "m4")
+
+# A3 tail, its drain across on Metal3 above the A2 to A3 couplings and on Metal4 over the A3 base riser
+sink = cascode(A3_TAIL, Y_LOW, 320, 8, source_left=False)
+arm(edges(sink["ring"]), SPINES[5])
+q, ring = mirror(A3_TAIL + 5.5, 10, 10, "r")
+arm(ring, SPINES[6])
+pad = tail(q, sink["source"])
+bleeder(A3_TAIL - 0.5, Y_BLEED, False, q, pad)
+drain = sink["drain"]
+LEVEL = junction - 1.3
+rect("m2", drain.left, drain.bottom, drain.right, LEVEL + 0.5)
+cuts("via1", *edges(drain))
+stack(drain.left, LEVEL - 0.5, drain.right, LEVEL + 0.5, "m2", "m3")
+rect("m3", Q + 11.5, LEVEL - 0.5, drain.right, LEVEL + 0.5)
+stack(Q + 11.5, LEVEL - 0.5, Q + 12.5, LEVEL + 0.5, "m3", "m4")
+rect("m4", Q - 0.5, LEVEL - 0.5, Q + 12.5, LEVEL + 0.5)
+rect("m4", Q - 0.5, LEVEL - 0.5, Q + 0.5, junction + 0.43)
+stack(Q - 1.5, junction, Q + 1.5, junction + 0.43, "m1", "m4")
 
 # bias and input column
 bias_q, bias_ring = mirror(110.7, 1, 1, "l")
@@ -441,8 +497,14 @@ for x in (a1_p["base"], a2_p["base"]):
     via(x, SPLIT, "m3", "m4")
     riser(x, SPLIT, REFERENCE)
     via(x, REFERENCE, "m3", "m4")
-track(A3_BIAS, drain.x, a3_n["base"])
-track(BASE_BIAS, bias_pin[0], follow_4["base"])
+# the A3 and Q follower bias tracks rise at the sinks' right edge and come back at their stages' levels
+for net, x, up, bases in ((A3_BIAS, Q + 80.0, A3_UP, (a3_p, a3_n)), (BASE_BIAS, Q + 81.0, FQ_UP, (follow_3, follow_4))):
+    track(net, drain.x if net == A3_BIAS else bias_pin[0], x)
+    via(x, net, "m3", "m4")
+    riser(x, net, net + up)
+    via(x, net + up, "m3", "m4")
+    track(net + up, bases[0]["base"], x)
+    base_resistors(bases, net + up)
 # A1 outputs straight to the I follower bases, A1_N on Metal4 up past the reference track
 via(a1_p["tap"], TAP, "m2", "m3")
 rect("m3", a1_p["tap"] - 0.15, TAP, a1_p["tap"] + 0.15, A1_P)
@@ -454,80 +516,67 @@ for q, follower, y in ((a1_p, follow_1, A1_P), (a1_n, follow_2, A1_N)):
     via(follower["base"], y, "m3", "m4")
     riser(follower["base"], SPLIT, y)
     via(follower["base"], SPLIT, "m3", "m4")
-for q, net in ((a3_n, A3_BIAS), (a3_p, A3_BIAS), (follow_3, BASE_BIAS), (follow_4, BASE_BIAS)):
-    # base resistors from the bias tracks stand on the base risers
-    bottom_y = net - 0.2 - 3.575 - 0.43
-    low, high = resistor(q["base"] - 0.25, bottom_y, 0.5, 3.575)
-    via(q["base"], (low[1] + low[3]) / 2, "m1", "m4")
-    via(q["base"], (high[1] + high[3]) / 2, "m1", "m3")
-    via(q["base"], SPLIT, "m3", "m4")
 
 # A3 pole capacitors over the A3 loads, beside the collector taps. Their bottom plates are ground.
-POLE_TAP = 56.0
+POLE_TAP = 56.0 + A3_UP
 for q, side in ((a3_p, -1), (a3_n, 1)):
     x = q["mid"] - 2.08 - 7.745 if side < 0 else q["mid"] + 2.08
     ground = q["mid"] + 11.925 * side
-    capacitor(x, 52.1, 7.745)
+    capacitor(x, 52.1 + A3_UP, 7.745)
     via(q["tap"], POLE_TAP, "m4", "tm1")
     rect("tm1", q["tap"], POLE_TAP - 0.85, x + 7.5 if side < 0 else x + 0.25, POLE_TAP + 0.85)
-    rect("m5", ground, 59.65, x - 0.55 if side < 0 else x + 8.295, 60.35)
-    stack(ground - 0.35, GROUP[1] - 0.5, ground + 0.35, GROUP[1], "m1", "m5")
+    rect("m5", ground, 59.65 + A3_UP, x - 0.55 if side < 0 else x + 8.295, 60.35 + A3_UP)
+    stack(ground - 0.35, GROUP[1] + A3_UP - 0.5, ground + 0.35, GROUP[1] + A3_UP, "m1", "m5")
 
-# The couplings from A2 to A3 and from A3 to the Q followers stand in one row above the A3 and Q follower
-# columns, each top plate beside its base riser. The bottom plates are on the collector side, where the
-# load is lower, and each collector reaches its bottom plate on a lane of its own below the row. The
-# lanes run in the order that lets every lane end rise into its plate without crossing another on its
-# layer, and the two lanes of one pair are 3 um apart.
-CAP_Q = 67.5
-PLATE_TAP = 68.6
-BASE_JOG = 59.3
-for q, x, size in ((a3_p, A3 - 25.7, 14.14), (a3_n, A3 + 11.56, 14.14), (follow_3, A3 + 31.4, 10),
-                   (follow_4, A3 + 52.0, 10)):
-    plate = capacitor(x, CAP_Q, size)
-    x = q["base"]
-    plate = plate.right - 0.5 if plate.right < x else plate.left + 0.5
-    # Metal4 past the base resistor and the bias tracks, then Metal3 across the lanes
-    riser(x, SPLIT, BASE_JOG)
-    via(x, BASE_JOG, "m3", "m4")
-    rect("m3", x - 0.15, BASE_JOG, x + 0.15, PLATE_TAP)
-    via(x, PLATE_TAP, "m3", "tm1")
-    rect("tm1", min(x, plate), PLATE_TAP - 0.85, max(x, plate), PLATE_TAP + 0.85)
-for q, level, end, layer in ((a3_n, 61.4, A3 + 52.2, "m4"), (a2_p, 62.9, A3 + 11.8, "m5"),
-                             (a3_p, 64.4, A3 + 31.6, "m4"), (a2_n, 65.9, A3 - 25.5, "m5")):
-    x = q["tap"]
-    if q in (a2_p, a2_n):
-        via(x, TAP, "m2", "m4")
-    riser(x, TAP, level)
-    if layer == "m5":
-        via(x, level, "m4", "m5")
-        rect("m5", x - 0.15, level - 0.15, end + 0.15, level + 0.15)
-        rect("m5", end - 0.15, level - 0.15, end + 0.15, CAP_Q - 0.3)
-    else:
-        rect("m4", x - 0.15, level - 0.15, end + 0.15, level + 0.15)
-        riser(end, level, CAP_Q - 0.4)
-        via(end, CAP_Q - 0.4, "m4", "m5")
-via(a3_p["tap"], TAP, "m2", "m4")
-via(a3_n["tap"], TAP, "m2", "m4")
-for ring in ((A3 - 27.3, 65.9, A3 + 27.3, 82.9), (A3 + 29.8, 65.9, A3 + 64.6, 78.3)):
-    ptap_ring(*ring)
+# The couplings sit between the stages, the A2 to A3 pair over A2 and the A3 to Q follower pair over A3,
+# each in a guard ring that shares its lower and upper sides with the groups around it. The bottom plates
+# are on the collector side, where the load is lower. Each collector rises at the inner edge of its bottom
+# plate, and each base comes down onto its top plate from above.
+for collector, base, x, y, size, up in ((a2_n, a3_p, Q - 19.7, 62.0, 14.14, 0.0), (a2_p, a3_n, Q + 5.56, 62.0, 14.14, 0.0),
+                                        (a3_p, follow_3, Q - 15.56, 100.0, 10, A3_UP),
+                                        (a3_n, follow_4, Q + 5.56, 100.0, 10, A3_UP)):
+    plate = capacitor(x, y, size)
+    tap = collector["tap"]
+    if up == 0.0:
+        via(tap, TAP, "m2", "m4")
+    riser(tap, TAP + up, y - 0.25)
+    via(tap, y - 0.25, "m4", "m5")
+    edge = Q - 5.3 if tap < Q else Q + 5.3
+    rect("m5", min(tap, edge), y - 0.6, max(tap, edge), y + 0.1)
+    top = y + size + 1.3
+    via(base["base"], top, "m3", "tm1")
+    rect("tm1", base["base"] - 0.85, plate.top - 0.5, base["base"] + 0.85, top)
+    rect("m3", base["base"] - 0.15, top, base["base"] + 0.15, base["base_y"])
+for up_low, up_high in ((0.0, A3_UP), (A3_UP, FQ_UP)):
+    ptap_ring(Q - 24.95, GROUP[1] + up_low - 0.5, Q + 24.95, GROUP[0] + up_high + 0.5)
+via(a3_p["tap"], TAP + A3_UP, "m2", "m4")
+via(a3_n["tap"], TAP + A3_UP, "m2", "m4")
 
-# Decoupling and input capacitors in a row over the I follower, A1 and bias columns. Each top plate is
-# reached from a riser just below its lower edge, and each bottom plate of ground drops to a ring or a spine.
+# Decoupling and input capacitors in a row over the I follower, A1 and bias columns, CB1 above them. Each
+# top plate is reached from a riser just below its lower edge, and each bottom plate of ground drops to a
+# ring or a spine.
 CAP_BIAS = 63.0
 BIAS_TAP = 61.0
-for x, size, net_x, net_y, ground in ((0.6, 36.51, 9.0, MIRROR_BASE, 12.0), (39.7, 25.82, 44.0, CASCODE_GATE, 53.0),
-                                      (68.1, 17.32, 70.5, REFERENCE, 79.5),
-                                      (88.0, 16.33, 97.0, SPLIT, None),
-                                      (106.9, 25.82, drain.x, drain.y, 106.0),
-                                      (135.3, 25.82, 155.0, BASE_BIAS, 146.0)):
-    plate = capacitor(x, CAP_BIAS, size)
+for x, y, size, net_x, net_y, ground in ((0.6, CAP_BIAS, 36.51, 9.0, MIRROR_BASE, 12.0),
+                                         (39.7, CAP_BIAS, 25.82, 44.0, CASCODE_GATE, 53.0),
+                                         (68.1, CAP_BIAS, 17.32, 70.5, REFERENCE, 79.5),
+                                         (88.0, CAP_BIAS, 16.33, 97.0, SPLIT, None),
+                                         (106.9, CAP_BIAS, 25.82, drain.x, drain.y, 106.0),
+                                         (120.0, 101.5, 25.82, 144.5, BASE_BIAS, 146.0)):
+    plate = capacitor(x, y, size)
+    tap = y - 2.0
     via(net_x, net_y, "m3", "m4")
-    riser(net_x, net_y, BIAS_TAP)
-    via(net_x, BIAS_TAP, "m3", "tm1")
-    rect("tm1", net_x - 0.85, BIAS_TAP, net_x + 0.85, plate.bottom + 0.5)
-    if ground is not None:
+    riser(net_x, net_y, tap)
+    via(net_x, tap, "m3", "tm1")
+    rect("tm1", net_x - 0.85, tap, net_x + 0.85, plate.bottom + 0.5)
+    if ground is None:
+        continue
+    if y == CAP_BIAS:
         rect("m5", ground - 0.35, GROUP[1] - 0.5, ground + 0.35, CAP_BIAS - 0.3)
         stack(ground - 0.35, GROUP[1] - 0.5, ground + 0.35, GROUP[1], "m1", "m5")
+    else:
+        rect("m1", ground - 0.75, GROUP[1], ground + 0.75, y + 2.0)
+        stack(ground - 0.35, y + 1.0, ground + 0.35, y + 2.0, "m1", "m5")
 
 # ports
 label("IN", "m5", 88.0 + 8.0, CAP_BIAS + 8.0)
