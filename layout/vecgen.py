@@ -230,7 +230,10 @@ GROUP = (40.44, 60.255)
 TAP = 51.6              # where a collector is taken up from its load jumper
 # A3 and the Q followers are stacked over A2, each group this much higher than A2's
 A3_UP, FQ_UP = 38.16, 72.06
-VCC_STRAP = (133.0, 139.0)
+# The Q follower group ends lower, its base resistors just clear of the HBT row
+FQ_TOP = 129.6
+FQ_BIAS = 128.605
+VCC_STRAP = (FQ_TOP + 0.7, FQ_TOP + 6.7)
 
 # horizontal Metal3 buses and tracks
 MIRROR_BASE = Y_MIRROR - 1.14
@@ -289,12 +292,12 @@ def feed(drain, pin):
     cuts("via1", *pin)
 
 
-def pair(spine, axis, load_l, emitter_w, emitter_x, up=0.0, rails=False):
+def pair(spine, axis, load_l, emitter_w, emitter_x, up=0.0, rails=False, top=None):
     """Pair with a dummy at each end, its loads above and its emitter resistors below, all in one ptap ring.
     Each collector reaches its load on a narrow jumper at the inner side, away from the emitter's Metal2, and
     each load reaches VCC at its outer side, straight up or, in the stack, out to the rails."""
     (left, right), ring = npn_row(axis - 19.8, Y_PAIR + up, 4, "dlrd")
-    group = (ring[0] - 2.0, GROUP[0] + up, ring[2] + 2.0, GROUP[1] + up)
+    group = (ring[0] - 2.0, GROUP[0] + up, ring[2] + 2.0, top or GROUP[1] + up)
     ptap_ring(*group)
     rect("m1", group[0], ring[1], ring[0], ring[1] + 0.5)
     rect("m1", ring[2], ring[1], group[2], ring[1] + 0.5)
@@ -357,9 +360,9 @@ def sinks(spines, axis):
     return low["drain"], high["drain"]
 
 
-def followers(spines, axis, up=0.0):
+def followers(spines, axis, up=0.0, top=None):
     """Emitter-follower pair, collectors straight up to VCC."""
-    left, right, emitters = pair(spines[0], axis, None, 1.15, (axis - 9.075, axis + 7.925), up=up)
+    left, right, emitters = pair(spines[0], axis, None, 1.15, (axis - 9.075, axis + 7.925), up=up, top=top)
     for side, q in ((-1, left), (1, right)):
         rect("m2", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1] + 1)
         cuts("via1", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1])
@@ -389,7 +392,7 @@ for layer in ("m2", "m3"):
     rect(layer, SPINES[0], VCC_STRAP[0], SPINES[-1], VCC_STRAP[1])
 cuts("via2", SPINES[0], VCC_STRAP[1] - 1.6, SPINES[-1], VCC_STRAP[1] - 0.5)
 for x in SPINES:
-    rect("m1", x - 0.75, GND_STRAP[0], x + 0.75, GROUP[1] + (FQ_UP if x in (Q - 26.5, Q + 26.5) else 0))
+    rect("m1", x - 0.75, GND_STRAP[0], x + 0.75, FQ_TOP if x in (Q - 26.5, Q + 26.5) else GROUP[1])
 
 # Columns from left to right are the I followers, A1, bias and input, the Q path, the Q follower sinks and
 # the A3 tail. The Q path is a stack on one axis: A2 at the bottom over its own tail, A3 above it and the Q
@@ -407,7 +410,7 @@ a2_n, a2_p = amplifier(SPINES[3], Q, 1.27, 8, rails=True)
 a3_p, a3_n, (e1, e2) = pair(SPINES[3], Q, 5.885, 13.33, (Q - 13.93, Q + 0.6), up=A3_UP, rails=True)
 rect("m1", e1[0], e1[1], e2[2], e2[3])
 junction = e1[1]
-follow_3, follow_4, (e1, e2) = followers(SPINES[3:5], Q, up=FQ_UP)
+follow_3, follow_4, (e1, e2) = followers(SPINES[3:5], Q, up=FQ_UP, top=FQ_TOP)
 for q, up in ((a3_p, A3_UP), (a3_n, A3_UP), (follow_3, FQ_UP), (follow_4, FQ_UP)):
     q["base_y"] = SPLIT + up
 for x in (Q - RAIL, Q + RAIL):
@@ -417,9 +420,8 @@ for x in (Q - RAIL, Q + RAIL):
 low, high = sinks(SPINES[4:6], SINKS)
 for drain, pin, level in ((high, e1, GROUP[0] + FQ_UP - 0.1), (low, e2, GROUP[0] + FQ_UP + 1.1)):
     x = drain.center().x
-    rect("m2", drain.left, drain.bottom, drain.right, level + 0.3)
-    cuts("via1", *edges(drain))
-    stack(x - 0.5, level - 0.3, x + 0.5, level + 0.3, "m2", "m4")
+    stack(*edges(drain), "m1", "m4")
+    rect("m4", x - 0.3, drain.bottom, x + 0.3, level + 0.3)
     rect("m4", pin[0], level - 0.3, x, level + 0.3)
     rect("m4", pin[0], level - 0.3, pin[2], pin[3])
     stack(*pin, "m1", "m4")
@@ -498,13 +500,14 @@ for x in (a1_p["base"], a2_p["base"]):
     riser(x, SPLIT, REFERENCE)
     via(x, REFERENCE, "m3", "m4")
 # the A3 and Q follower bias tracks rise at the sinks' right edge and come back at their stages' levels
-for net, x, up, bases in ((A3_BIAS, Q + 80.0, A3_UP, (a3_p, a3_n)), (BASE_BIAS, Q + 81.0, FQ_UP, (follow_3, follow_4))):
+for net, x, level, bases in ((A3_BIAS, Q + 80.0, A3_BIAS + A3_UP, (a3_p, a3_n)),
+                             (BASE_BIAS, Q + 81.0, FQ_BIAS, (follow_3, follow_4))):
     track(net, drain.x if net == A3_BIAS else bias_pin[0], x)
     via(x, net, "m3", "m4")
-    riser(x, net, net + up)
-    via(x, net + up, "m3", "m4")
-    track(net + up, bases[0]["base"], x)
-    base_resistors(bases, net + up)
+    riser(x, net, level)
+    via(x, level, "m3", "m4")
+    track(level, bases[0]["base"], x)
+    base_resistors(bases, level)
 # A1 outputs straight to the I follower bases, A1_N on Metal4 up past the reference track
 via(a1_p["tap"], TAP, "m2", "m3")
 rect("m3", a1_p["tap"] - 0.15, TAP, a1_p["tap"] + 0.15, A1_P)
