@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut of the channel, with its cause and
-the fix taken. Figures name the bench and corner that showed them.
+Each entry is a failure met while designing the channel, with its cause and the fix taken.
+Figures name the bench and corner that showed them. The entries from "lna, fifth pass" on were
+met while closing the corners and drawing the core.
 
 lna
 ---
@@ -248,3 +249,55 @@ iip3 read 3 dB high (iip3, tt)
 The stress bench read garbage before the bias had started (stress, tt)
    The first sequence stepped the codes 40 ns after the references started, while VBN was still
    at 0.4 V, so every figure came from an unbiased channel. The codes now step at 600 ns.
+
+lna, fifth pass
+---------------
+
+Noise figure and gain moved with mismatch (own AC and noise deck, ss_hot, 24 seeds)
+   With codes 31/31 in the high range, 24 mismatch draws at ss_hot gave a noise figure of 5.76 to
+   7.36 dB and a gain to RFOUT of 17.0 to 19.7 dB, and the two moved together. Printing each HBT's
+   collector current showed Q1 running from 0.64 to 1.14 mA (0.95 mA nominal). The kit draws the
+   area of every npn13G2 instance with 10 % sigma whatever its Nx, so a single Q1 biased from a
+   single replica Q6 moved by about 13 % (one sigma). A first attempt put about 100 mV of emitter
+   degeneration under Q1 (a bypassed resistor under LE). It lifted RFIN to 83 mV, and the 50 Ohm
+   source then carried 1.7 mA of Q1's current, so it was dropped. Q1 is now ten Nx=1 instances
+   and its replica five, each at Q1's unit current, with M2, M13, R4, R5 and R12 scaled for the
+   replica's larger share. The same 24 draws give 5.80 to 6.43 dB and a gain spread of 0.24 dB
+   (sigma), against 0.63 dB before.
+
+Range inverter 70 mV over its rail (own transient deck, ff_cold)
+   Driven by the kit's sg13g2_buf_1, whose edge is a few tens of picoseconds, the 2 um / 1 um
+   range inverter's output was kicked to 1.33 V and -0.06 V through its gate-drain capacitance,
+   past the 1.32 V limit of the lv devices. RANGE, the DAC bits and the polarity inputs now enter
+   through 20 kOhm of rppd, which slows the edge to about 0.2 ns. The kick is then about 10 mV.
+
+stress read the DAC inverters 70 mV high (stress, ff_cold)
+   With steps of up to 1 ns between the tone windows, trapezoidal integration rang from point to
+   point after each logic edge (1.324 V, then 1.236 V, then 1.270 V on bit_true3). A run with
+   0.05 ns steps or with gear integration read 1.268 V. The bench now uses gear, and
+   reltol=1e-4, without which the code step stopped with a timestep too small in the bias cell at
+   ff, 105 C and 2.625 V.
+
+decoder_cosim read 40 ns on the code-1 steps (decoder_cosim, tt)
+   Reading each tail on its own, as the drop across its two 10 Ohm emitter resistors, the steps to
+   code 1 and 2 took 40 ns to come within 1 %. The drop alternated by 8 uV from one time point to
+   the next (trapezoidal ringing), which is 2 % of a code-1 tail. With gear the slowest step
+   settles in 1.45 ns.
+
+outbuf mirror at 1.496 V while the references start (stress, ff, 105 C, 2.625 V)
+   Before VBN rises, the cascode's source sits at its gate less the gate-source voltage of the
+   bleed current, which is smallest in fast silicon at 105 C. The cascode gate went from 0.875 to
+   0.86 of VCC and the bleed from about 0.15 to 0.3 mA. outbuf_ac reads 1.437 V with the
+   references off at that crossing, and the mirror keeps 0.64 V in operation at ss_hot.
+
+modulator, second pass
+----------------------
+
+Level-shifter switch at 2.3 V during a polarity change (stress, ff_cold)
+   The stress bench had held both polarities at 0. Once it toggled them, the level shifter's off
+   switch reached 2.26 V VCE. The hv NMOS pulls the new low drive line down in about 0.3 ns, but
+   the new high line rises through its 30 kOhm pull-up in about 2 ns, so for a while both switch
+   bases sit low and the tail pulls shift_i to 50 mV. Each switch pair now has two clamp HBTs
+   whose bases sit on a divider at 0.69 of VCC, about 0.12 V under the high drive level. They
+   carry a few percent of the tail in operation and hold shift_i near 0.95 V in the gap, which
+   leaves 1.35 V on the switch (own transient deck, ff_cold, 10 ps steps).
