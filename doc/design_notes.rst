@@ -301,3 +301,49 @@ Level-shifter switch at 2.3 V during a polarity change (stress, ff_cold)
    whose bases sit on a divider at 0.69 of VCC, about 0.12 V under the high drive level. They
    carry a few percent of the tail in operation and hold shift_i near 0.95 V in the gap, which
    leaves 1.35 V on the switch (own transient deck, ff_cold, 10 ps steps).
+vecgen layout, second cut
+-------------------------
+
+326 MOS devices in the extracted vecgen (every bench that includes the drawn cell)
+   Magic extracts each finger of an nmosHV as its own device, and the cascodes had 64 fingers
+   (MA1T, MA2T, MA3T), 32 (MS1 to MS4) and 6 (MB1). They only hold the mirrors' collectors at DC,
+   so their finger width and gate resistance do not matter at 24 GHz. They are now drawn with
+   40 um fingers (ng = 8 and ng = 4) and MB1 with two 16 um fingers, at the same total width and
+   l = 0.45 um, turned along their rows, and the schematic carries the same ng. The extraction
+   holds 42 MOS devices. The block bench's four corners took 24 s instead of 53 s on two cores.
+
+Q vector 3.3 dB under its schematic (vecgen_ac, tt)
+   The first drawing read -3.18 dB on the Q vector against +0.12 dB, and a ratio of +1.96 dB
+   against -0.52 dB. With its wiring capacitors removed the extracted netlist gave the schematic's
+   figures back, so the loss was wiring, spread over the A2 outputs, the A3 bases, the A3 outputs
+   and the Q follower bases at 0.6 to 0.9 dB each. A3's outputs ran about 70 um to the follower
+   bases, because the 53 um wide cascodes set the column pitch. Closing the columns up and
+   putting the couplings in a row above A3 and the Q followers gave -2.41 dB, since the collectors
+   still reached their plates on lanes of 33 to 59 um.
+
+   The Q path is now a stack on one axis: A2 over its own tail, then the A2 to A3 couplings, A3,
+   the A3 to follower couplings and the Q followers, with the A3 tail and the follower sinks in
+   columns of their own. Each collector rises a few um into its bottom plate, and each base comes
+   down onto its top plate. The bottom plate, with about 2 fF (10 um) to 3.4 fF (14.14 um) to the
+   substrate, is on the lower-impedance side of CA3C1/2 (A2 outputs), CQC1/2 (A3 outputs) and CIN
+   (IN), so their terminal order in the schematic is swapped. A Q follower base costs about
+   0.1 dB per fF and an A3 output about 0.06 dB, which is why the plate sits on the A3 side.
+   The collector jumpers are 1.5 um wide at the inner side, which takes the collector-emitter
+   coupling from 1.3 fF to 0.9 fF.
+
+   =======  ============  =============  =============  =============
+   corner   angle (deg)   I gain (dB)    Q gain (dB)    ratio (dB)
+   =======  ============  =============  =============  =============
+   tt       96.6 (93.8)   -0.98 (-0.41)  -1.78 (+0.13)  +0.80 (-0.54)
+   ss_hot   101.5 (99.1)  -1.17 (-0.56)  -3.60 (-1.73)  +2.43 (+1.17)
+   ss_cold  99.9 (97.2)   -0.87 (-0.28)  -2.90 (-1.01)  +2.03 (+0.73)
+   ff_cold  91.2 (87.9)   -0.76 (-0.22)  +0.10 (+2.04)  -0.86 (-2.26)
+   =======  ============  =============  =============  =============
+
+   The table gives the extracted cell with the schematic in parentheses. The Q vector is still
+   1.9 dB under its schematic at every corner. Of that, at tt, the capacitance to ground of the A3
+   outputs takes 0.42 dB, the follower bases 0.34 dB, the A2 outputs 0.25 dB, the A3 bases 0.23 dB
+   and the split node 0.19 dB (on both vectors). The two bottom plates and the HBTs' own metal are
+   most of it. The ratio stays above +1.5 dB at ss_hot and ss_cold. This is open. The schematic
+   already spans -2.26 to +1.17 dB over the corners, so no wiring change alone holds +-1.5 dB at
+   ss_hot and ff_cold together.

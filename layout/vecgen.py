@@ -292,12 +292,12 @@ def feed(drain, pin):
     cuts("via1", *pin)
 
 
-def pair(spine, axis, load_l, emitter_w, emitter_x, up=0.0, rails=False, top=None):
+def pair(spine, axis, load_l, emitter_w, emitter_x, up=0.0, rails=False, ceiling=None):
     """Pair with a dummy at each end, its loads above and its emitter resistors below, all in one ptap ring.
     Each collector reaches its load on a narrow jumper at the inner side, away from the emitter's Metal2, and
     each load reaches VCC at its outer side, straight up or, in the stack, out to the rails."""
     (left, right), ring = npn_row(axis - 19.8, Y_PAIR + up, 4, "dlrd")
-    group = (ring[0] - 2.0, GROUP[0] + up, ring[2] + 2.0, top or GROUP[1] + up)
+    group = (ring[0] - 2.0, GROUP[0] + up, ring[2] + 2.0, ceiling or GROUP[1] + up)
     ptap_ring(*group)
     rect("m1", group[0], ring[1], ring[0], ring[1] + 0.5)
     rect("m1", ring[2], ring[1], group[2], ring[1] + 0.5)
@@ -360,9 +360,10 @@ def sinks(spines, axis):
     return low["drain"], high["drain"]
 
 
-def followers(spines, axis, up=0.0, top=None):
+def followers(spines, axis, up=0.0, ceiling=None):
     """Emitter-follower pair, collectors straight up to VCC."""
-    left, right, emitters = pair(spines[0], axis, None, 1.15, (axis - 9.075, axis + 7.925), up=up, top=top)
+    left, right, emitters = pair(spines[0], axis, None, 1.15, (axis - 9.075, axis + 7.925), up=up,
+                                 ceiling=ceiling)
     for side, q in ((-1, left), (1, right)):
         rect("m2", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1] + 1)
         cuts("via1", q["mid"] - 2, q["c"][0], q["mid"] + 2, q["c"][1])
@@ -410,7 +411,7 @@ a2_n, a2_p = amplifier(SPINES[3], Q, 1.27, 8, rails=True)
 a3_p, a3_n, (e1, e2) = pair(SPINES[3], Q, 5.885, 13.33, (Q - 13.93, Q + 0.6), up=A3_UP, rails=True)
 rect("m1", e1[0], e1[1], e2[2], e2[3])
 junction = e1[1]
-follow_3, follow_4, (e1, e2) = followers(SPINES[3:5], Q, up=FQ_UP, top=FQ_TOP)
+follow_3, follow_4, (e1, e2) = followers(SPINES[3:5], Q, up=FQ_UP, ceiling=FQ_TOP)
 for q, up in ((a3_p, A3_UP), (a3_n, A3_UP), (follow_3, FQ_UP), (follow_4, FQ_UP)):
     q["base_y"] = SPLIT + up
 for x in (Q - RAIL, Q + RAIL):
@@ -434,14 +435,14 @@ arm(ring, SPINES[6])
 pad = tail(q, sink["source"])
 bleeder(A3_TAIL - 0.5, Y_BLEED, False, q, pad)
 drain = sink["drain"]
-LEVEL = junction - 1.3
-rect("m2", drain.left, drain.bottom, drain.right, LEVEL + 0.5)
+level = junction - 1.3
+rect("m2", drain.left, drain.bottom, drain.right, level + 0.5)
 cuts("via1", *edges(drain))
-stack(drain.left, LEVEL - 0.5, drain.right, LEVEL + 0.5, "m2", "m3")
-rect("m3", Q + 11.5, LEVEL - 0.5, drain.right, LEVEL + 0.5)
-stack(Q + 11.5, LEVEL - 0.5, Q + 12.5, LEVEL + 0.5, "m3", "m4")
-rect("m4", Q - 0.5, LEVEL - 0.5, Q + 12.5, LEVEL + 0.5)
-rect("m4", Q - 0.5, LEVEL - 0.5, Q + 0.5, junction + 0.43)
+stack(drain.left, level - 0.5, drain.right, level + 0.5, "m2", "m3")
+rect("m3", Q + 11.5, level - 0.5, drain.right, level + 0.5)
+stack(Q + 11.5, level - 0.5, Q + 12.5, level + 0.5, "m3", "m4")
+rect("m4", Q - 0.5, level - 0.5, Q + 12.5, level + 0.5)
+rect("m4", Q - 0.5, level - 0.5, Q + 0.5, junction + 0.43)
 stack(Q - 1.5, junction, Q + 1.5, junction + 0.43, "m1", "m4")
 
 # bias and input column
@@ -486,9 +487,9 @@ for pin, net in ((left, BASE_BIAS), (right, A3_BIAS)):
     via(x, 52.7, "m1", "m4")
     riser(x, 52.7, net)
     via(x, net, "m3", "m4")
-drain = bias_mos["drain"].center()
-via(drain.x, drain.y, "m1", "m4")
-via(drain.x, A3_BIAS, "m3", "m4")
+bias_drain = bias_mos["drain"].center()
+via(bias_drain.x, bias_drain.y, "m1", "m4")
+via(bias_drain.x, A3_BIAS, "m3", "m4")
 
 # buses and tracks between the columns
 track(MIRROR_BASE, 3.15, 302.55)
@@ -502,7 +503,7 @@ for x in (a1_p["base"], a2_p["base"]):
 # the A3 and Q follower bias tracks rise at the sinks' right edge and come back at their stages' levels
 for net, x, level, bases in ((A3_BIAS, Q + 80.0, A3_BIAS + A3_UP, (a3_p, a3_n)),
                              (BASE_BIAS, Q + 81.0, FQ_BIAS, (follow_3, follow_4))):
-    track(net, drain.x if net == A3_BIAS else bias_pin[0], x)
+    track(net, bias_drain.x if net == A3_BIAS else bias_pin[0], x)
     via(x, net, "m3", "m4")
     riser(x, net, level)
     via(x, level, "m3", "m4")
@@ -520,15 +521,16 @@ for q, follower, y in ((a1_p, follow_1, A1_P), (a1_n, follow_2, A1_N)):
     riser(follower["base"], SPLIT, y)
     via(follower["base"], SPLIT, "m3", "m4")
 
-# A3 pole capacitors over the A3 loads, beside the collector taps. Their bottom plates are ground.
+# A3 pole capacitors over the A3 loads, beside the collector taps, and low enough to keep their ground
+# plates 1.6 um from the Q coupling plates above. Their bottom plates are ground.
 POLE_TAP = 56.0 + A3_UP
 for q, side in ((a3_p, -1), (a3_n, 1)):
     x = q["mid"] - 2.08 - 7.745 if side < 0 else q["mid"] + 2.08
     ground = q["mid"] + 11.925 * side
-    capacitor(x, 52.1 + A3_UP, 7.745)
+    capacitor(x, 51.3 + A3_UP, 7.745)
     via(q["tap"], POLE_TAP, "m4", "tm1")
     rect("tm1", q["tap"], POLE_TAP - 0.85, x + 7.5 if side < 0 else x + 0.25, POLE_TAP + 0.85)
-    rect("m5", ground, 59.65 + A3_UP, x - 0.55 if side < 0 else x + 8.295, 60.35 + A3_UP)
+    rect("m5", ground, 58.85 + A3_UP, x - 0.55 if side < 0 else x + 8.295, GROUP[1] + A3_UP)
     stack(ground - 0.35, GROUP[1] + A3_UP - 0.5, ground + 0.35, GROUP[1] + A3_UP, "m1", "m5")
 
 # The couplings sit between the stages, the A2 to A3 pair over A2 and the A3 to Q follower pair over A3,
@@ -559,12 +561,11 @@ via(a3_n["tap"], TAP + A3_UP, "m2", "m4")
 # top plate is reached from a riser just below its lower edge, and each bottom plate of ground drops to a
 # ring or a spine.
 CAP_BIAS = 63.0
-BIAS_TAP = 61.0
 for x, y, size, net_x, net_y, ground in ((0.6, CAP_BIAS, 36.51, 9.0, MIRROR_BASE, 12.0),
                                          (39.7, CAP_BIAS, 25.82, 44.0, CASCODE_GATE, 53.0),
                                          (68.1, CAP_BIAS, 17.32, 70.5, REFERENCE, 79.5),
                                          (88.0, CAP_BIAS, 16.33, 97.0, SPLIT, None),
-                                         (106.9, CAP_BIAS, 25.82, drain.x, drain.y, 106.0),
+                                         (106.9, CAP_BIAS, 25.82, bias_drain.x, bias_drain.y, 106.0),
                                          (120.0, 101.5, 25.82, 144.5, BASE_BIAS, 146.0)):
     plate = capacitor(x, y, size)
     tap = y - 2.0
@@ -578,7 +579,7 @@ for x, y, size, net_x, net_y, ground in ((0.6, CAP_BIAS, 36.51, 9.0, MIRROR_BASE
         rect("m5", ground - 0.35, GROUP[1] - 0.5, ground + 0.35, CAP_BIAS - 0.3)
         stack(ground - 0.35, GROUP[1] - 0.5, ground + 0.35, GROUP[1], "m1", "m5")
     else:
-        rect("m1", ground - 0.75, GROUP[1], ground + 0.75, y + 2.0)
+        # CB1 lies over the stack's left spine
         stack(ground - 0.35, y + 1.0, ground + 0.35, y + 2.0, "m1", "m5")
 
 # ports

@@ -59,7 +59,7 @@ C {lab_pin.sym} 1280 630 0 0 {name=p37 lab=a3_bias}
 C {sg13g2_pr/cap_cmim.sym} 1560 600 0 0 {name=CB2 model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 570 0 0 {name=p38 lab=a3_bias}
 C {lab_pin.sym} 1560 630 0 0 {name=p39 lab=GND}
-T {T-junction, 400 fF coupling, 1.7 ns with the 4 kOhm feeds} -400 810 0 0 0.3 0.3 {}
+T {T-junction, 400 fF coupling, 1.7 ns with the 4 kOhm feeds. Bottom plate on IN} -400 810 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -400 900 0 0 {name=CIN model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 870 0 0 {name=p40 lab=split}
 C {lab_pin.sym} -400 930 0 0 {name=p41 lab=IN}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 180 2100 0 0 {name=p111 lab=GND}
 C {sg13g2_pr/rppd.sym} 440 2100 0 0 {name=RA2T2 w=5e-07 l=18.962e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 2070 0 0 {name=p112 lab=a2_mirror}
 C {lab_pin.sym} 440 2130 0 0 {name=p113 lab=GND}
-T {A3 input coupling, bases 0.26 V below VCC for VCE headroom} -400 2310 0 0 0.3 0.3 {}
+T {A3 input coupling, bases 0.26 V below VCC for VCE headroom. Bottom plates on the A2 outputs} -400 2310 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -400 2400 0 0 {name=CA3C1 model=cap_cmim w=1.414e-05 l=1.414e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 2370 0 0 {name=p114 lab=a3_base_a}
 C {lab_pin.sym} -400 2430 0 0 {name=p115 lab=a2_p}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 180 3000 0 0 {name=p155 lab=GND}
 C {sg13g2_pr/rppd.sym} 440 3000 0 0 {name=RA3T2 w=5e-07 l=18.962e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 2970 0 0 {name=p156 lab=a3_mirror}
 C {lab_pin.sym} 440 3030 0 0 {name=p157 lab=GND}
-T {Q follower coupling. The bases sit near the A1 output level, so all four followers and their cascodes share one operating point} -400 3210 0 0 0.3 0.3 {}
+T {Q follower coupling. The bases sit near the A1 output level, so all four followers and their cascodes share one operating point. Bottom plates on the A3 outputs} -400 3210 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -400 3300 0 0 {name=CQC1 model=cap_cmim w=1e-05 l=1e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 3270 0 0 {name=p158 lab=vqp_base}
 C {lab_pin.sym} -400 3330 0 0 {name=p159 lab=a3_p}
