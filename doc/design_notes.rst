@@ -334,15 +334,15 @@ Q vector 3.3 dB under its schematic (vecgen_ac, tt)
    =======  ============  =============  =============  =============
    corner   angle (deg)   I gain (dB)    Q gain (dB)    ratio (dB)
    =======  ============  =============  =============  =============
-   tt       96.6 (93.8)   -0.98 (-0.41)  -1.78 (+0.13)  +0.80 (-0.54)
-   ss_hot   101.5 (99.1)  -1.17 (-0.56)  -3.60 (-1.73)  +2.43 (+1.17)
-   ss_cold  99.9 (97.2)   -0.87 (-0.28)  -2.90 (-1.01)  +2.03 (+0.73)
-   ff_cold  91.2 (87.9)   -0.76 (-0.22)  +0.10 (+2.04)  -0.86 (-2.26)
+   tt       96.7 (93.8)   -0.98 (-0.41)  -1.77 (+0.13)  +0.79 (-0.54)
+   ss_hot   101.6 (99.1)  -1.17 (-0.56)  -3.59 (-1.73)  +2.42 (+1.17)
+   ss_cold  99.9 (97.2)   -0.87 (-0.28)  -2.89 (-1.01)  +2.02 (+0.73)
+   ff_cold  91.3 (87.9)   -0.76 (-0.22)  +0.12 (+2.04)  -0.87 (-2.26)
    =======  ============  =============  =============  =============
 
    The table gives the extracted cell with the schematic in parentheses. The Q vector is still
    1.9 dB under its schematic at every corner. Of that, at tt, the capacitance to ground of the A3
-   outputs takes 0.42 dB, the follower bases 0.34 dB, the A2 outputs 0.25 dB, the A3 bases 0.23 dB
+   outputs takes 0.40 dB, the follower bases 0.35 dB, the A2 outputs 0.25 dB, the A3 bases 0.24 dB
    and the split node 0.19 dB (on both vectors). The two bottom plates and the HBTs' own metal are
    most of it. The ratio stays above +1.5 dB at ss_hot and ss_cold. This is open. The schematic
    already spans -2.26 to +1.17 dB over the corners, so no wiring change alone holds +-1.5 dB at

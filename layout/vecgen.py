@@ -417,15 +417,17 @@ for q, up in ((a3_p, A3_UP), (a3_n, A3_UP), (follow_3, FQ_UP), (follow_4, FQ_UP)
 for x in (Q - RAIL, Q + RAIL):
     rect("m2", x - 0.75, Y_LOAD + 1.27, x + 0.75, VCC_STRAP[0] + 1)
 
-# Q follower sinks, their drains up beside the stack and across on Metal4 under the follower group
+# Q follower sinks, their drains up beside the stack on Metal4 and across under the follower group, the
+# two crossings on different metals where they run side by side
 low, high = sinks(SPINES[4:6], SINKS)
-for drain, pin, level in ((high, e1, GROUP[0] + FQ_UP - 0.1), (low, e2, GROUP[0] + FQ_UP + 1.1)):
+for drain, pin, level, layer in ((high, e1, GROUP[0] + FQ_UP - 0.1, "m4"), (low, e2, GROUP[0] + FQ_UP + 1.1, "m5")):
     x = drain.center().x
     stack(*edges(drain), "m1", "m4")
     rect("m4", x - 0.3, drain.bottom, x + 0.3, level + 0.3)
-    rect("m4", pin[0], level - 0.3, x, level + 0.3)
-    rect("m4", pin[0], level - 0.3, pin[2], pin[3])
-    stack(*pin, "m1", "m4")
+    stack(x - 0.3, level - 0.3, x + 0.3, level + 0.3, "m4", layer)
+    rect(layer, pin[0], level - 0.3, x + 0.3, level + 0.3)
+    rect(layer, pin[0], level - 0.3, pin[2], pin[3])
+    stack(*pin, "m1", layer)
 
 # A3 tail, its drain across on Metal3 above the A2 to A3 couplings and on Metal4 over the A3 base riser
 sink = cascode(A3_TAIL, Y_LOW, 320, 8, source_left=False)
