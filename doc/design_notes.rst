@@ -343,7 +343,7 @@ Q vector 3.3 dB under its schematic (vecgen_ac, tt)
    The table gives the extracted cell with the schematic in parentheses. The Q vector is still
    1.9 dB under its schematic at every corner. Of that, at tt, the capacitance to ground of the A3
    outputs takes 0.40 dB, the follower bases 0.35 dB, the A2 outputs 0.25 dB, the A3 bases 0.24 dB
-   and the split node 0.19 dB (on both vectors). The two bottom plates and the HBTs' own metal are
-   most of it. The ratio stays above +1.5 dB at ss_hot and ss_cold. This is open. The schematic
+   and the split node 0.19 dB (on both vectors). The bottom plates hold about 3.4 fF of the A2
+   outputs' 5.5 fF to ground and about 2.1 fF of the A3 outputs' 6.0 fF. The ratio stays above +1.5 dB at ss_hot and ss_cold. This is open. The schematic
    already spans -2.26 to +1.17 dB over the corners, so no wiring change alone holds +-1.5 dB at
    ss_hot and ff_cold together.
