@@ -89,10 +89,8 @@ def main() -> int:
         raise BenchError("no HBT was found in the channel")
 
     # Trapezoidal integration rings from point to point after the logic edges at the coarse steps
-    # between the tone windows, by up to 60 mV on the DAC inverters; gear does not. The tighter
-    # reltol carries the code step through at ff and 105 C, where the default stops with a
-    # timestep too small in the bias cell.
-    control = [".options method=gear reltol=1e-4", ".control", f"tran 1p {STOP:.4e} 0 1n"]
+    # between the tone windows, by up to 60 mV on the DAC inverters; gear does not.
+    control = [".options method=gear", ".control", f"tran 1p {STOP:.4e} 0 1n"]
     for index, (path, (collector, _base, emitter)) in enumerate(hbts):
         vce = pair(collector, emitter)
         control += [f"let vce = {vce}", f"meas tran hbt_max_{index} max vce",

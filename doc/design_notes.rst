@@ -274,9 +274,19 @@ Range inverter 70 mV over its rail (own transient deck, ff_cold)
 stress read the DAC inverters 70 mV high (stress, ff_cold)
    With steps of up to 1 ns between the tone windows, trapezoidal integration rang from point to
    point after each logic edge (1.324 V, then 1.236 V, then 1.270 V on bit_true3). A run with
-   0.05 ns steps or with gear integration read 1.268 V. The bench now uses gear, and
-   reltol=1e-4, without which the code step stopped with a timestep too small in the bias cell at
-   ff, 105 C and 2.625 V.
+   0.05 ns steps or with gear integration read 1.268 V. The bench now uses gear. With the
+   schematic core, gear alone stopped at the code step with a timestep too small in the bias cell
+   at ff, 105 C and 2.625 V, and needed reltol=1e-4 (1.8 times slower). With the extracted core it
+   runs through with gear alone, so reltol stays at its default.
+
+Channel runs 2.5 times slower with the drawn core (signoff run signoff/tamebeam.toml)
+   With both cells extracted the whole run took 40 minutes on 7 cores (channel_cal 237 to 511 s a
+   run, channel_tran about 740 s, stress about 460 s). Three causes were found. The first vecgen
+   drawing extracted to 326 MOS fingers, now 42. stress carried reltol=1e-4, now dropped. The
+   extraction gives each rppd body a net of its own, tied to ground through 1e15 Ohm, and those
+   80 nearly floating nodes slowed every run by 1.6 to 1.9 times (stress 353 s against 221 s,
+   calibration 161 s against 94 s, one run each on an idle machine). The configuration now sets
+   rshunt=1e12, which moved the calibration data by 5 ppm.
 
 decoder_cosim read 40 ns on the code-1 steps (decoder_cosim, tt)
    Reading each tail on its own, as the drop across its two 10 Ohm emitter resistors, the steps to
