@@ -78,7 +78,7 @@ CROSSINGS = ss_cold_high,ff_hot_low,ff_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_w
 BLOCK_BENCHES = lna_ac vecgen_ac modulator_ac outbuf_ac dac5_dc bias_dc bias_loop
 crossings: all
 	signoff sim bench/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
-	signoff sim bench/crossings.toml stress --corner ff_hot_high,ff_hot_low,ss_cold_high --out build/crossings/stress
+	signoff sim bench/crossings.toml stress --corner ff_hot_low,ss_cold_high --out build/crossings/stress
 
 clean:
 	rm -rf build

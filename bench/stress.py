@@ -107,7 +107,17 @@ def main() -> int:
     deck = folder / "stress.sp"
     deck.write_text("stress: power-up, codes and tones on the transistor channel\n" + body
                     + "\n".join(sources) + "\n" + "\n".join(control) + "\n")
-    output = run_ngspice(deck, folder / "stress.log", timeout=900)
+    try:
+        output = run_ngspice(deck, folder / "stress.log", timeout=900)
+    except BenchError as error:
+        # In hot runs the code step now and then stops with a timestep too small in the bias
+        # cell, with a NaN in the HBT's temperature limiting. A tighter reltol carries it through
+        # at 1.8 times the run time, so only such a run is repeated with it.
+        if "timestep too small" not in (folder / "stress.log").read_text().lower():
+            raise
+        print(f"stress: timestep too small ({error}), run again with reltol=1e-4")
+        deck.write_text(deck.read_text().replace(".options method=gear", ".options method=gear reltol=1e-4"))
+        output = run_ngspice(deck, folder / "stress.log", timeout=900)
 
     # measure lines read "name = value at= time"
     results = {"hbt_max": {}, "hbt_early": {}, "hbt_min": {}, "lv_max": {}}

@@ -274,10 +274,11 @@ Range inverter 70 mV over its rail (own transient deck, ff_cold)
 stress read the DAC inverters 70 mV high (stress, ff_cold)
    With steps of up to 1 ns between the tone windows, trapezoidal integration rang from point to
    point after each logic edge (1.324 V, then 1.236 V, then 1.270 V on bit_true3). A run with
-   0.05 ns steps or with gear integration read 1.268 V. The bench now uses gear. With the
-   schematic core, gear alone stopped at the code step with a timestep too small in the bias cell
-   at ff, 105 C and 2.625 V, and needed reltol=1e-4 (1.8 times slower). With the extracted core it
-   runs through with gear alone, so reltol stays at its default.
+   0.05 ns steps or with gear integration read 1.268 V. The bench now uses gear. At ff, 105 C
+   and 2.625 V the code step now and then stops with a timestep too small in the bias cell, after
+   a NaN in the HBT's temperature limiting, and whether it does turns on details as small as the
+   stop time. reltol=1e-4 carried every such run through but makes stress 1.8 times slower, so the
+   bench repeats only a run that stops that way, with reltol=1e-4, and prints that it did.
 
 Channel runs 2.5 times slower with the drawn core (signoff run signoff/tamebeam.toml)
    With both cells extracted the whole run took 40 minutes on 7 cores (channel_cal 237 to 511 s a
@@ -285,8 +286,9 @@ Channel runs 2.5 times slower with the drawn core (signoff run signoff/tamebeam.
    drawing extracted to 326 MOS fingers, now 42. stress carried reltol=1e-4, now dropped. The
    extraction gives each rppd body a net of its own, tied to ground through 1e15 Ohm, and those
    80 nearly floating nodes slowed every run by 1.6 to 1.9 times (stress 353 s against 221 s,
-   calibration 161 s against 94 s, one run each on an idle machine). The configuration now sets
-   rshunt=1e12, which moved the calibration data by 5 ppm.
+   calibration 161 s against 94 s, with three runs sharing the machine). The configuration now
+   sets rshunt=1e12, which moved the calibration data by 5 ppm. The whole run then took 18 minutes
+   for its rows.
 
 decoder_cosim read 40 ns on the code-1 steps (decoder_cosim, tt)
    Reading each tail on its own, as the drop across its two 10 Ohm emitter resistors, the steps to

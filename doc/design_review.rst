@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any design work, and a second review of the plan
-added two cases later. Each finding below names the failing case, its severity, the fix taken (or
-the reason for none) and the test or run that covers it. Figures come from
-``signoff run signoff/tamebeam.toml`` on the schematic (every block on transistors, no layout
-extracted) unless the cell names another bench; a corner range means the worst and best of tt,
-ss_hot, ss_cold and ff_cold.
+The plan of the channel was reviewed before any design work, a second review of the plan added
+two cases later (S1, S2), and the plan for the drawn core, model, logic and faults had its own
+review (L1 to L5). Each finding below names the failing case, its severity, the fix taken (or the
+reason for none) and the test or run that covers it. Figures of R1 to R12, S1 and S2 come from
+``signoff run signoff/tamebeam.toml`` on the schematic of the first cut, and figures of L1 to L5
+from the same command with vecgen and modulator extracted from their layouts, unless the cell
+names another bench. A corner range means the worst and best of tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -121,53 +122,113 @@ ss_hot, ss_cold and ff_cold.
        followers with their drains on VCC.
      - vce row at every corner (1.29 to 1.44 V (ff_cold)) and the project's row vce_powerup at 2.625 V, -40 C
        and 105 C: 1.39 V and 1.45 V.
+   * - L1
+     - Six vecgen rppd resistors were shorter than the kit's 0.5 um minimum, so the PCell would
+       draw them 18 to 25 % long and LVS would fail on all six.
+     - serious
+     - Redrawn at 0.5 um with the width that keeps the resistance at tt: A3's degeneration
+       13.33 um wide (15.0 Ohm), the follower isolation resistors 1.15 um wide (172.9 Ohm), from
+       the kit's model. The drawn cell rounds other lengths to the 5 nm grid, within 0.1 %.
+     - ``signoff run signoff/vecgen.toml``: DRC clean, LVS match. vecgen_ac at every corner on the
+       extracted cell: vector angle 91.3 to 101.6 deg (row 85 to 115 deg).
+   * - L2
+     - A circuit fault planted in a drawn cell's schematic never reaches a channel bench, which
+       simulates the extraction of the unpatched layout.
+     - serious
+     - The circuit fault sits in the lna, which stays a schematic: the Q1 replica's emitter
+       resistor with width and length swapped. Q1 then runs at about 20 mA in saturation.
+     - The ``[[fault]]`` of signoff/tamebeam.toml, caught by the s11 row at every corner
+       (``signoff run``, faults check passed). A hand run of the patched netlist read S11 of
+       -2.8 dB at tt and -4.3 dB at ss_hot. The model's fault comes with the model, which is not
+       built yet and is on the pending list.
+   * - L3
+     - model_check absorbs a fault that only moves a parameter at 27 C.
+     - serious
+     - The model's fault is to move the circuit over temperature or in a loading the model leaves
+       out. Not built yet: the model, model_check and this fault are on the pending list.
+     - None yet (pending).
+   * - L4
+     - The modulator's peaking coils and the wire estimates between blocks would be neither drawn
+       nor estimated once the cells are extracted.
+     - moderate
+     - The two 200 pH coils are lumped coils of Q 15 in the channel top, joined to the modulator
+       through its new ports TAPP and TAPN. The estimates of the nets between blocks (10 fF on
+       VIP, VIN, VQP, VQN, TAILI, TAILQ, 15 fF on each modulator output) are in the channel top,
+       and the drawn cells carry none. The README says that the drawn modulator excludes its coils.
+     - Every channel row on the extracted core (``signoff run signoff/tamebeam.toml``): gain 17.0
+       to 24.6 dB, noise figure at most 6.9 dB, and every other binding row met.
+   * - L5
+     - CI time after extraction: the planned factor of 1.5 took several benches over their
+       budgets, and the configurations ran one after the other.
+     - moderate
+     - ``make signoff`` runs the three configurations side by side. The extraction first slowed
+       the channel by 2.5 times, and three causes were removed (MOS fingers, a tight reltol in
+       stress, and the extraction's floating resistor-body nets, now shunted by rshunt=1e12). The
+       flow is not built yet.
+     - Run times in the table below. channel_cal, stress, channel_tran and decoder_cosim still
+       run over their per-run budgets on a fully loaded machine; the whole check stays under the
+       30-minute aim.
 
 Run times
 ---------
 
-Each bench run against its budget, from the full sign-off run on 8 cores with every run
-sharing the machine (wall-clock seconds of one run, worst corner).
+Each bench run against its budget, in wall-clock seconds of the longest run, from two full
+sign-off runs on 8 cores with every run sharing the machine: the first cut on the schematic, and
+the channel with vecgen and modulator extracted (``signoff run signoff/tamebeam.toml``, after the
+fixes of L5). The budgets are those set for the extracted core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Longest run
+     - First cut, schematic
+     - Extracted core
      - Budget
    * - channel_cal
-     - 4 corners and 12 mismatch runs
+     - 4 corners and 18 mismatch runs
      - 102 s
-     - 120 s
+     - 288 s (ss_hot sample), 172 s at tt
+     - 180 s
    * - channel_tran
      - 4 corners
      - 201 s
-     - 300 s
+     - 419 s
+     - 360 s
    * - stress
-     - 4 corners and 2 at 2.625 V
+     - 4 corners, 2 at 2.625 V, 1 at ff and 105 C
      - 85 s
-     - 120 s
+     - 222 s
+     - 180 s
    * - decoder_cosim
      - 4 corners
      - 50 s
-     - 60 s
+     - 127 s
+     - 90 s
    * - iip3
      - tt
      - 24 s
+     - 53 s
      - 60 s
    * - channel_sp
      - 4 corners
      - 10 s
+     - 16 s
      - 60 s
    * - bias_loop
      - 4 corners
      - 4 s
+     - 9 s
      - 60 s
    * - power
      - tt
      - 2 s
+     - 7 s
      - 60 s
 
-The whole sign-off run took 6 min 4 s of wall-clock time and 38.6 CPU-minutes. ``.ci/run`` on a
-clean clone, with an empty HOME and 8 cores, took 6 min 12 s in all (369 s of it in ``make check``),
-against an aim of 30 minutes and a limit of 120.
+The runs over budget share the machine with seven others. With three runs on the machine, one
+stress run took 353 s with the extraction's floating nets and 221 s with rshunt=1e12, and one
+calibration deck 161 s and 94 s, so the per-run budgets hold only on a lighter load. With the
+drawn core the spec check of
+``signoff run signoff/tamebeam.toml`` took 1074 s of wall-clock time, and the faults check 24 s.
+CI_TIMES

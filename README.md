@@ -52,47 +52,75 @@ A table word is {q_pol, q_code[4:0], i_pol, i_code[4:0]}.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tamebeam.toml` on the schematic: every block
-on transistors with estimated wire loads, no layout drawn or extracted yet. A range gives the
-worst and best of the four corners (tt, ss_hot, ss_cold, ff_cold); the bench and the corner of the
-worst value are named. Gain is the differential voltage gain into the next stage's input, not S21.
+Every channel figure below comes from one run of `signoff run signoff/tamebeam.toml`, in which
+vecgen and modulator are their extracted layouts (Magic, capacitance only) and lna, outbuf, both
+DACs and bias are schematics with estimated wire loads. The coils, the modulator's two 200 pH
+peaking coils among them, are lumped models of Q 15 in the channel top, because the kit has no
+inductor model; the drawn modulator excludes them. A range gives the worst and best of the four
+corners (tt, ss_hot, ss_cold, ff_cold), and the bench and corner of the worst value are named.
+Gain is the differential voltage gain into the next stage's input, not S21.
 
-| Row | Limit | Result | Bench, worst corner |
-|---|---|---|---|
-| Gain, high range, 24.1 GHz, mean of 16 states | at least 10 dB | 17.8 to 24.4 dB | channel_cal, ss_hot |
-| Range step (high less low) | 6 to 10 dB | 7.6 to 8.3 dB | channel_cal, ss_cold |
-| Noise figure, high range, worst state | at most 8 dB | 3.5 to 7.0 dB | channel_cal, ss_hot |
-| RMS phase error, 24.0 to 24.25 GHz, both ranges | at most 6 deg | 0.61 to 1.12 deg | channel_cal, ff_cold |
-| RMS gain error, 24.0 to 24.25 GHz, both ranges | at most 1 dB | 0.08 to 0.18 dB | channel_cal, ss_hot |
-| RMS phase error, 6 mismatch samples at -40 and 105 C | at most 6 deg | 1.04 to 1.25 deg | channel_cal, tt 105 C |
-| RMS gain error, 6 mismatch samples at -40 and 105 C | at most 1 dB | 0.11 to 0.20 dB | channel_cal, tt 105 C |
-| S11, 23 to 25 GHz, both ranges | at most -10 dB | -18.8 to -14.6 dB | channel_sp, ff_cold |
-| Power, high range, every bit set | at most 85 mW | 69.6 mW | power, tt |
-| Largest HBT collector-emitter voltage | at most 1.5 V | 1.29 to 1.44 V | stress, ff_cold |
-| Largest HBT VCE before the references start, 2.625 V | at most 1.5 V | 1.39 (-40 C), 1.45 V (105 C) | stress, tt at 2.625 V |
-| Largest sg13_lv terminal voltage | at most 1.32 V | 1.17 to 1.31 V | stress, ff_cold |
-| Beta-helper phase margin | at least 45 deg | 79.4 to 81.8 deg | bias_loop, ff_cold |
-| Transient through the quadrant states, RMS phase error | at most 6 deg (tt) | 0.36 deg | channel_tran, tt |
-| Transient through the quadrant states, gain | at least 10 dB | 17.5 to 22.8 dB | channel_tran, ss_hot |
-| Rollett factor, 1 to 60 GHz (shown) | above 1 | above 1.6e9 | channel_sp, ss_hot |
-| Tail settling after a code change (shown) | within 20 ns | 3.3 to 4.5 ns | decoder_cosim, ss_hot |
-| RMS phase error at tt (stretch) | at most 3 deg | 0.61 deg | channel_cal, tt |
-| Low-range IIP3 (stretch) | at least -8 dBm | -22.8 dBm, missed | iip3, tt |
+| Row | Limit | Result | Bench, worst corner | Source |
+|---|---|---|---|---|
+| Gain, high range, 24.1 GHz, mean of 16 states | at least 10 dB | 17.0 to 24.6 dB | channel_cal, ss_hot | extracted core |
+| Range step (high less low) | 6 to 10 dB | 6.9 to 8.4 dB | channel_cal, ss_hot | extracted core |
+| Noise figure, high range, worst state | at most 8 dB | 3.2 to 6.9 dB | channel_cal, ss_hot | extracted core |
+| Noise figure, 6 mismatch samples at ss_hot | at most 8 dB | 6.73 to 7.21 dB | channel_cal, ss_hot | extracted core |
+| RMS phase error, 24.0 to 24.25 GHz, both ranges | at most 6 deg | 0.45 to 1.76 deg | channel_cal, ss_hot | extracted core |
+| RMS gain error, 24.0 to 24.25 GHz, both ranges | at most 1 dB | 0.09 to 0.20 dB | channel_cal, ss_hot | extracted core |
+| RMS phase error, 6 mismatch samples at -40 and 105 C | at most 6 deg | 1.02 to 1.32 deg | channel_cal, tt -40 C | extracted core |
+| RMS gain error, 6 mismatch samples at -40 and 105 C | at most 1 dB | 0.10 to 0.19 dB | channel_cal, tt 105 C | extracted core |
+| S11, 23 to 25 GHz, both ranges | at most -10 dB | -17.9 to -13.8 dB | channel_sp, ff_cold | extracted core |
+| Power, high range, every bit set | at most 85 mW | 71.1 mW | power, tt | extracted core |
+| Largest HBT collector-emitter voltage | at most 1.5 V | 1.29 to 1.43 V | stress, ff_cold | extracted core |
+| The same before the references start, 2.625 V | at most 1.5 V | 1.38 (-40 C), 1.43 V (105 C) | stress, tt at 2.625 V | extracted core |
+| The same at ff, 105 C and 2.625 V | at most 1.5 V | 1.46 V | stress, ff_cold at 105 C | extracted core |
+| Largest sg13_lv terminal voltage | at most 1.32 V | 1.16 to 1.27 V | stress, ff_cold | extracted core |
+| The same at ff, 105 C and 2.625 V | at most 1.32 V | 1.27 V | stress, ff_cold at 105 C | extracted core |
+| Beta-helper phase margin | at least 45 deg | 79.3 to 81.8 deg | bias_loop, ff_cold | extracted core |
+| Transient through the quadrant states, RMS phase error | at most 6 deg (tt) | 0.08 deg | channel_tran, tt | extracted core |
+| Transient through the quadrant states, gain | at least 10 dB | 16.6 to 23.0 dB | channel_tran, ss_hot | extracted core |
+| Rollett factor, 1 to 60 GHz (shown) | above 1 | above 2.8e9 | channel_sp, ss_hot | extracted core |
+| Tail settling after a code change, slower tail (shown) | within 20 ns | 1.7 to 2.1 ns | decoder_cosim, ss_hot | extracted core |
+| RMS phase error at tt (stretch) | at most 3 deg | 0.45 deg | channel_cal, tt | extracted core |
+| Low-range IIP3 (stretch) | at least -8 dBm | -24.2 dBm, missed | iip3, tt | extracted core |
 
-The least HBT collector-emitter voltage in operation and under the stress tones is 0.62 V
+The two drawn cells are judged on their own by `signoff run signoff/vecgen.toml` and
+`signoff run signoff/modulator.toml`, with the kit's DRC deck and an LVS match against their
+schematics, and one row each on the extracted cell at the four corners.
+
+| Cell | Area | Wiring capacitance | DRC, LVS | Row on the extracted cell |
+|---|---|---|---|---|
+| vecgen | 41,776 um2 (384 x 109 um) | 899 fF | 0 errors, match | vector angle 85 to 115 deg: 91.3 to 101.6 deg (ff_cold) |
+| modulator (without its two coils) | 23,965 um2 (253 x 95 um) | 857 fF | 0 errors, match | full-scale gain at least 4 dB: 4.84 to 6.73 dB (ss_hot) |
+
+The least HBT collector-emitter voltage in operation and under the stress tones is 0.61 V
 (stress, ss_hot), against the 0.6 V floor of the level plan. The Rollett factor is large because
 the simulated reverse path has no substrate or supply coupling. The low range misses its
 linearity target because Q2 runs undegenerated at 0.75 mA in that range; the design notes keep
-the attempt that fixed it and why it was taken back.
+the attempt that fixed it and why it was taken back. The extracted vecgen's Q vector is 1.9 dB
+under its schematic, so the I/Q ratio runs from -0.9 dB to +2.4 dB over the corners, wider than
+the plan's 1 dB; the calibration absorbs it, and no row is missed.
+
+The block benches were also run once outside CI at six crossings of process, supply,
+temperature and passives that the locked corners leave out (`make crossings`, recorded in
+`doc/crossings.rst`).
+
+![vecgen](doc/plots/vecgen.png)
+
+![modulator](doc/plots/modulator.png)
+
+The drawn vecgen (top) and modulator (bottom), rendered by `doc/plots/layout.py` from the GDS
+that `make layout` writes (`make plots`).
 
 Not built yet, and so on the pending list: the Verilog-A model and its comparison with the
-transistors, the decoder's self-checking testbench, reset test and OpenROAD flow, the drawn
-vecgen and modulator, the planted faults and the datasheet.
+transistors, the decoder's self-checking testbench, reset test and OpenROAD flow, the planted
+faults that guard them, and the datasheet.
 
 ![Calibrated states](doc/plots/constellation.png)
 
-The plot shows the sixteen calibrated states of both ranges at 24.1 GHz (channel_cal, tt, drawn by
-`doc/plots/constellation.py` from that run's `judge.dat`).
+The plot shows the sixteen calibrated states of both ranges at 24.1 GHz (channel_cal, tt, with
+the extracted core, drawn by `doc/plots/constellation.py` from that run's `judge.dat`).
 
 ## Use
 
@@ -100,26 +128,29 @@ Two commands on a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make run` | netlists the cells, compiles the decoder, calibrates the channel at the typical corner and prints its 32-entry table with its gain, phase error and gain error |
-| `make check` | the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make run` | netlists the cells, draws the core, compiles the decoder, calibrates the channel at the typical corner and prints its 32-entry table with its gain, phase error and gain error |
+| `make check` | the Python tests, then `signoff run` on every configuration in `signoff/`, side by side |
 
-`.ci/run` installs the Python packages and calls `make check`.
+`.ci/run` installs the Python packages and calls `make check`. Outside CI, `make crossings` runs
+the block benches at the crossed corners and `make plots` renders the drawn cells.
 
-The project needs these tools on the machine: ngspice 45, xschem, Icarus Verilog and the IHP
-SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the benches
-against the specification's rows. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
-off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`),
-which CI prints.
+The project needs these tools on the machine: ngspice 45, xschem, Icarus Verilog, KLayout with
+its Python module (for the layout scripts), Magic and Netgen (which `signoff` runs for the
+extraction and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+that judges the benches against the specification's rows. Only `SIGNOFF PASS`, the last line of
+`signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list
+(`signoff/pending`), which CI prints.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | the six leaf cells (`lna`, `vecgen`, `modulator`, `outbuf`, `dac5`, `bias`) and the coil symbol |
-| `spice/` | the channel top `tamebeam_channel.spice` and the lumped coil model |
+| `spice/` | the channel top `tamebeam_channel.spice` with the modulator's peaking coils and the wire estimates between blocks, and the lumped coil model |
+| `layout/` | the KLayout scripts that draw vecgen and modulator |
 | `bench/` | ngspice decks and the command benches, fixtures in `bench/lib/` |
 | `rtl/` | the decoder and its d_cosim wrapper |
 | `tamebeam/` | the production calibration (`cal.py`) and the bench measurements (`measure.py`) |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | pytest tests of the calibration, the measurements and the bench helpers |
-| `doc/` | design review and design notes |
+| `signoff/` | the configurations of the channel and of the two drawn cells, the copies of the locked limits and the pending list |
+| `tests/` | pytest tests of the calibration, the measurements and the bench helpers, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design notes, the crossed-corner runs and the plots |
