@@ -129,7 +129,24 @@ it feeds (S11 at most -10 dB, range step 6 to 10 dB, phase margin at least 45 de
      - 78.0 deg, ff_hot_low and ff_hot_high
      - yes
      -
-STRESS_ROWS
+   * - stress
+     - largest HBT VCE, power-up and operation
+     - 1.40 V (ss_cold_high), 1.30 V (ff_hot_low)
+     - yes
+     -
+   * - stress
+     - least HBT VCE in operation and under the tones
+     - 0.61 V, vecgen A3 on the low-range tone, ff_hot_low
+     - yes, 10 mV over the floor
+     -
+   * - stress
+     - largest lv terminal voltage
+     - 1.28 V, ss_cold_high
+     - yes
+     - input resistors, see below
+
+The stress runs at ff_hot_low stopped at the code step with a timestep too small and were
+repeated by the bench with reltol=1e-4, as it does at any corner.
 
 What failed at the crossings
 ----------------------------
