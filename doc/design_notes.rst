@@ -263,7 +263,10 @@ Noise figure and gain moved with mismatch (own AC and noise deck, ss_hot, 24 see
    source then carried 1.7 mA of Q1's current, so it was dropped. Q1 is now ten Nx=1 instances
    and its replica five, each at Q1's unit current, with M2, M13, R4, R5 and R12 scaled for the
    replica's larger share. The same 24 draws give 5.80 to 6.43 dB and a gain spread of 0.24 dB
-   (sigma), against 0.63 dB before.
+   (sigma), against 0.63 dB before. With the drawn core, the worst state's noise figure at ss_hot
+   reads 6.73 to 7.21 dB on the six fixed seeds of ``signoff run signoff/tamebeam.toml`` and 6.98
+   to 7.18 dB on six more (``signoff sim signoff/tamebeam.toml channel_cal --corner ss_hot
+   --seed 11``), against the 8 dB limit and 6.93 dB without mismatch.
 
 Range inverter 70 mV over its rail (own transient deck, ff_cold)
    Driven by the kit's sg13g2_buf_1, whose edge is a few tens of picoseconds, the 2 um / 1 um

@@ -231,4 +231,3 @@ stress run took 353 s with the extraction's floating nets and 221 s with rshunt=
 calibration deck 161 s and 94 s, so the per-run budgets hold only on a lighter load. With the
 drawn core the spec check of
 ``signoff run signoff/tamebeam.toml`` took 1074 s of wall-clock time, and the faults check 24 s.
-CI_TIMES
