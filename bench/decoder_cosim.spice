@@ -48,8 +48,8 @@ xbuffer_qpol qpol drive_qpol vdd 0 sg13g2_buf_1
 * Each tail current is read on its own as the mean drop across its two 10 Ohm emitter resistors,
 * so that one tail's settling cannot hide behind the other's. The table steps both codes together
 * to make every step a large one.
-* trapezoidal integration rings from point to point by about 8 uV on the 10 Ohm drops, which is
-* 2 % of a code-1 tail; gear damps it
+* Trapezoidal integration rings from point to point by about 8 uV on the 10 Ohm drops, which is
+* 2 % of a code-1 tail, so the run uses gear.
 .options method=gear
 .control
 save v(xdut.tail_i) v(xdut.tail_q) v(xdut.xmodulator.degeneration_i1) v(xdut.xmodulator.degeneration_i2)
