@@ -172,16 +172,6 @@ Bench pitfalls (modulator_ac, dac5_dc)
    0; the level is now saved after the operating point. A per-code loop lost its vectors at each new
    operating point and was replaced by a DC sweep of a code voltage.
 
-Drawn modulator 1.75 dB under its schematic (signoff run signoff/modulator.toml, ss_hot)
-   The first drawing read 4.33 dB against 6.08 dB, with 15 deg more lag at code 31. Without its
-   wiring capacitors the extracted netlist gave the schematic's figure exactly, so the whole loss
-   was wiring. OUTP and OUTN ran 0.6 um apart for 70 um, and their 4.6 fF of coupling, which the
-   differential gain sees on both sides, cost 0.75 dB on its own. The output lines now run 3.8 um
-   apart on Metal5, the quad base jogs step sideways before they pass the emitter risers, and the
-   switch drive lines no longer run under the outputs. The extracted cell reads 4.83 dB at ss_hot
-   and 5.91 dB at tt. Of the 1.25 dB still lost at ss_hot, the outputs' 12 fF to GND and 1.4 fF of
-   coupling take 0.86 dB, the quad emitters 0.17 dB and the lower-pair bases 0.12 dB.
-
 lna, third pass
 ---------------
 
@@ -308,6 +298,16 @@ outbuf mirror at 1.496 V while the references start (stress, ff, 105 C, 2.625 V)
 modulator, second pass
 ----------------------
 
+Drawn modulator 1.75 dB under its schematic (signoff run signoff/modulator.toml, ss_hot)
+   The first drawing read 4.33 dB against 6.08 dB, with 15 deg more lag at code 31. Without its
+   wiring capacitors the extracted netlist gave the schematic's figure exactly, so the whole loss
+   was wiring. OUTP and OUTN ran 0.6 um apart for 70 um, and their 4.6 fF of coupling, which the
+   differential gain sees on both sides, cost 0.75 dB on its own. The output lines now run 3.8 um
+   apart on Metal5, the quad base jogs step sideways before they pass the emitter risers, and the
+   switch drive lines no longer run under the outputs. The extracted cell reads 4.83 dB at ss_hot
+   and 5.91 dB at tt. Of the 1.25 dB still lost at ss_hot, the outputs' 12 fF to GND and 1.4 fF of
+   coupling take 0.86 dB, the quad emitters 0.17 dB and the lower-pair bases 0.12 dB.
+
 Level-shifter switch at 2.3 V during a polarity change (stress, ff_cold)
    The stress bench had held both polarities at 0. Once it toggled them, the level shifter's off
    switch reached 2.26 V VCE. The hv NMOS pulls the new low drive line down in about 0.3 ns, but
@@ -316,6 +316,7 @@ Level-shifter switch at 2.3 V during a polarity change (stress, ff_cold)
    whose bases sit on a divider at 0.69 of VCC, about 0.12 V under the high drive level. They
    carry a few percent of the tail in operation and hold shift_i near 0.95 V in the gap, which
    leaves 1.35 V on the switch (own transient deck, ff_cold, 10 ps steps).
+
 vecgen layout, second cut
 -------------------------
 
