@@ -231,3 +231,6 @@ stress run took 353 s with the extraction's floating nets and 221 s with rshunt=
 calibration deck 161 s and 94 s, so the per-run budgets hold only on a lighter load. With the
 drawn core the spec check of
 ``signoff run signoff/tamebeam.toml`` took 1074 s of wall-clock time, and the faults check 24 s.
+``.ci/run`` on a clean clone with an empty HOME spent 1302 s in ``make check``, with the three
+configurations side by side (the channel's spec check 1258 s), against an aim of 30 minutes and a
+limit of 120.
