@@ -211,6 +211,15 @@ def riser(x, y1, y2):
     rect("m4", x - 0.15, min(y1, y2) - 0.225, x + 0.15, max(y1, y2) + 0.225)
 
 
+def pins_to_tracks(pins, y):
+    """Each pin of a flat resistor up a Metal4 riser to its Metal3 track."""
+    for pin, net in pins:
+        x = (pin[0] + pin[2]) / 2
+        via(x, y, "m1", "m4")
+        riser(x, y, net)
+        via(x, net, "m3", "m4")
+
+
 def track(y, x1, x2, width=0.5):
     rect("m3", min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
 
@@ -472,11 +481,7 @@ via(133.5, (high[1] + high[3]) / 2, "m1", "m4")
 riser(133.5, (high[1] + high[3]) / 2, BASE_BIAS)
 via(133.5, BASE_BIAS, "m3", "m4")
 reference_pin, bias_pin = resistor(126.0, 50.8, 0.5, 7.425, turn=True)
-for pin, net in ((reference_pin, REFERENCE), (bias_pin, BASE_BIAS)):
-    x = (pin[0] + pin[2]) / 2
-    via(x, 51.05, "m1", "m4")
-    riser(x, 51.05, net)
-    via(x, net, "m3", "m4")
+pins_to_tracks(((reference_pin, REFERENCE), (bias_pin, BASE_BIAS)), 51.05)
 # RB3 from VCC stands on the base bias track, RB4 to the A3 bias lies flat
 low, high = resistor(136.5, BASE_BIAS + 0.215, 1, 2.5)
 via(137.0, (low[1] + low[3]) / 2, "m1", "m3")
@@ -484,11 +489,7 @@ rect("m2", *high)
 rect("m2", 136.75, high[1], 137.25, VCC_STRAP[0] + 1)
 cuts("via1", *high)
 left, right = resistor(140.5, 52.2, 1, 2.04, turn=True)
-for pin, net in ((left, BASE_BIAS), (right, A3_BIAS)):
-    x = (pin[0] + pin[2]) / 2
-    via(x, 52.7, "m1", "m4")
-    riser(x, 52.7, net)
-    via(x, net, "m3", "m4")
+pins_to_tracks(((left, BASE_BIAS), (right, A3_BIAS)), 52.7)
 bias_drain = bias_mos["drain"].center()
 via(bias_drain.x, bias_drain.y, "m1", "m4")
 via(bias_drain.x, A3_BIAS, "m3", "m4")
