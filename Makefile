@@ -14,7 +14,8 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
-.PHONY: all netlists rtl layout run check test signoff crossings plots clean
+.PHONY: all netlists rtl layout run check test signoff crossings plots datasheet-runs vector-case \
+	noise-study temperature-sweep clean
 
 all: netlists rtl layout
 
@@ -79,6 +80,24 @@ BLOCK_BENCHES = lna_ac vecgen_ac modulator_ac outbuf_ac dac5_dc bias_dc bias_loo
 crossings: all
 	signoff sim bench/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim bench/crossings.toml stress --corner ff_hot_low,ss_cold_high --out build/crossings/stress
+
+# datasheet runs at tt, outside CI: curves against frequency, the vector record of the noise
+# study and the phase error over temperature on transistors
+DATASHEET_RUNS = build/datasheet
+datasheet-runs: all
+	signoff sim bench/datasheet.toml datasheet_curves --corner tt --samples 0 --out $(DATASHEET_RUNS)/curves
+	$(PYTHON) doc/plots/curves.py $(DATASHEET_RUNS)/curves/spec/datasheet_curves/tt doc/plots
+
+vector-case: all
+	signoff sim bench/datasheet.toml vector_record --corner tt --samples 0 --out $(DATASHEET_RUNS)/vectors
+	$(PYTHON) bench/vector_case.py $(DATASHEET_RUNS)/vectors/spec/vector_record/tt tests/cases/channel_tt_vectors.txt
+
+noise-study:
+	$(PYTHON) -m tamebeam.sensitivity tests/cases/channel_tt_vectors.txt --trials 50 --seed 1
+
+temperature-sweep: all
+	signoff sim signoff/tamebeam.toml channel_cal --corner tt --samples 0 --at temp=-40,-10,27,60,105 \
+	  --out $(DATASHEET_RUNS)/temperature
 
 clean:
 	rm -rf build

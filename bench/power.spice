@@ -35,7 +35,7 @@ vq4 q4 0 dc {vdd_lv}
 vqpol qpol 0 dc 0
 
 .control
-save v(vcc) v(vdd) vcc#branch vdd#branch
+save v(vcc) v(vdd) v(ibias) v(iref) vcc#branch vdd#branch
 tran 0.1n 40n
 let supply_mw = -1000*(v(vcc)*i(vcc) + v(vdd)*i(vdd))
 let icc_ma = -1000*i(vcc)
@@ -45,5 +45,13 @@ meas tran icc avg icc_ma from=20n to=40n
 meas tran idd avg idd_ma from=20n to=40n
 echo "icc_ma = $&icc"
 echo "idd_ma = $&idd"
+
+* reference pins and the headroom left to their current sources
+let ibias_headroom = v(vcc) - v(ibias)
+let iref_headroom = v(vdd) - v(iref)
+meas tran ibias_v find v(ibias) at=40n
+meas tran iref_v find v(iref) at=40n
+meas tran ibias_headroom_v find ibias_headroom at=40n
+meas tran iref_headroom_v find iref_headroom at=40n
 .endc
 .end
