@@ -15,20 +15,20 @@ C {iopin.sym} 0 470 0 1 {name=p7 lab=IPOL}
 C {iopin.sym} 0 1620 0 1 {name=p8 lab=QPOL}
 C {iopin.sym} 3800 300 0 0 {name=p9 lab=OUTP}
 C {iopin.sym} 3800 250 0 0 {name=p10 lab=OUTN}
-C {iopin.sym} 4080 160 0 0 {name=p15 lab=TAPP}
-C {iopin.sym} 4280 160 0 0 {name=p16 lab=TAPN}
-C {iopin.sym} 3940 1710 0 1 {name=p11 lab=VBN}
+C {iopin.sym} 3180 160 0 0 {name=p15 lab=TAPP}
+C {iopin.sym} 3430 160 0 0 {name=p16 lab=TAPN}
+C {iopin.sym} 4200 1710 0 1 {name=p11 lab=VBN}
 C {iopin.sym} 0 0 0 1 {name=p12 lab=VCC}
 C {iopin.sym} 220 460 0 1 {name=p13 lab=VDD}
 C {iopin.sym} 0 2050 0 1 {name=p14 lab=GND}
-C {sg13g2_pr/rppd.sym} 4000 90 0 0 {name=RLP w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 4200 90 0 0 {name=RLN w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 4450 330 0 0 {name=RBT w=1e-6 l=22.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 4430 470 0 0 {name=QBD model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 4450 580 0 0 {name=RBB w=1e-6 l=9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 4670 460 0 0 {name=CBL model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 4040 1740 0 0 {name=RVF w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 4160 1860 0 0 {name=CVF model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3100 90 0 0 {name=RLP w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3350 90 0 0 {name=RLN w=10e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4050 330 0 0 {name=RBT w=1e-6 l=22.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 4030 470 0 0 {name=QBD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 4050 580 0 0 {name=RBB w=1e-6 l=9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 4270 460 0 0 {name=CBL model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4300 1740 0 0 {name=RVF w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 4420 1860 0 0 {name=CVF model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2700 570 0 0 {name=CCIP model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3700 570 0 0 {name=CCIN model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2800 660 2 1 {name=RFIP w=1e-6 l=6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -99,8 +99,8 @@ C {sg13g2_pr/npn13G2.sym} 1660 380 0 1 {name=QCIP model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/npn13G2.sym} 1880 380 0 0 {name=QCII model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1660 1530 0 1 {name=QCQP model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1880 1530 0 0 {name=QCQI model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 4450 1480 0 0 {name=RVH w=1e-6 l=23.28e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
-C {sg13g2_pr/rppd.sym} 4450 1620 0 0 {name=RVL w=1e-6 l=26.19e-6 model=rppd body=GND spiceprefix=X b=11 m=1}
+C {sg13g2_pr/rppd.sym} 4050 1480 0 0 {name=RVH w=1e-6 l=23.28e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
+C {sg13g2_pr/rppd.sym} 4050 1620 0 0 {name=RVL w=1e-6 l=26.19e-6 model=rppd body=GND spiceprefix=X b=11 m=1}
 C {sg13g2_pr/rppd.sym} 100 530 0 0 {name=RPI w=1e-6 l=11.87e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
 C {sg13g2_pr/rppd.sym} 100 1680 0 0 {name=RPQ w=1e-6 l=11.87e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
 T {polarity buffers on VDD} 150 390 0 0 0.3 0.3 {}
@@ -110,7 +110,7 @@ T {quad lines at 0.88 VCC,} 1650 40 0 0 0.3 0.3 {}
 T {1.6 kOhm Thevenin} 1650 58 0 0 0.3 0.3 {}
 T {one unit plus a 40 kOhm bleed, which holds} 2140 640 0 0 0.3 0.3 {}
 T {the switch VCE when VBN is still off} 2140 658 0 0 0.3 0.3 {}
-T {I Gilbert cell} 2830 170 0 0 0.4 0.4 {}
+T {I Gilbert cell} 2500 170 0 0 0.4 0.4 {}
 T {polarity quad} 3130 326 0 0 0.3 0.3 {}
 T {870 fF coupling, 1.6 kOhm} 2450 460 0 0 0.3 0.3 {}
 T {feed, 1.4 ns} 2450 478 0 0 0.3 0.3 {}
@@ -125,7 +125,7 @@ T {quad lines at 0.88 VCC,} 1650 1190 0 0 0.3 0.3 {}
 T {1.6 kOhm Thevenin} 1650 1208 0 0 0.3 0.3 {}
 T {one unit plus a 40 kOhm bleed, which holds} 2140 1790 0 0 0.3 0.3 {}
 T {the switch VCE when VBN is still off} 2140 1808 0 0 0.3 0.3 {}
-T {Q Gilbert cell} 2830 1320 0 0 0.4 0.4 {}
+T {Q Gilbert cell} 2500 1320 0 0 0.4 0.4 {}
 T {polarity quad} 3130 1476 0 0 0.3 0.3 {}
 T {870 fF coupling, 1.6 kOhm} 2450 1610 0 0 0.3 0.3 {}
 T {feed, 1.4 ns} 2450 1628 0 0 0.3 0.3 {}
@@ -144,13 +144,13 @@ T {lines' high level, so they carry a few percent in} 1170 718 0 0 0.3 0.3 {}
 T {operation and hold shift_i while both drive lines} 1170 736 0 0 0.3 0.3 {}
 T {are low during a polarity change, which otherwise} 1170 754 0 0 0.3 0.3 {}
 T {left the off switch at 2.3 V VCE} 1170 772 0 0 0.3 0.3 {}
-T {shared loads, 100 Ohm} 3960 230 0 0 0.3 0.3 {}
-T {drop 0.2k V at both codes 31, the outbuf DC level} 3960 248 0 0 0.3 0.3 {}
-T {lower-pair base bias,} 4810 400 0 0 0.3 0.3 {}
-T {VBE + 0.45 V from VCC} 4810 418 0 0 0.3 0.3 {}
-T {divider ratio of VCC - VBE,} 4190 640 0 0 0.3 0.3 {}
-T {defined with references off} 4190 658 0 0 0.3 0.3 {}
-T {VBN filter} 3940 1650 0 0 0.3 0.3 {}
+T {shared loads, 100 Ohm} 3550 70 0 0 0.3 0.3 {}
+T {drop 0.2k V at both codes 31, the outbuf DC level} 3550 88 0 0 0.3 0.3 {}
+T {lower-pair base bias,} 4410 400 0 0 0.3 0.3 {}
+T {VBE + 0.45 V from VCC} 4410 418 0 0 0.3 0.3 {}
+T {divider ratio of VCC - VBE,} 3790 640 0 0 0.3 0.3 {}
+T {defined with references off} 3790 658 0 0 0.3 0.3 {}
+T {VBN filter} 4200 1650 0 0 0.3 0.3 {}
 N 0 470 100 470 {}
 N 100 470 100 500 {}
 N 100 560 100 600 {}
@@ -292,24 +292,24 @@ N 3450 660 3450 690 {}
 N 3450 750 3450 790 {}
 N 2950 790 3450 790 {}
 N 3450 790 3800 790 {}
-N 4000 60 4000 0 {}
-N 4000 120 4000 160 {}
-N 4000 160 4080 160 {}
-N 4200 60 4200 0 {}
-N 4200 120 4200 160 {}
-N 4200 160 4280 160 {}
-N 4450 300 4450 0 {}
-N 4450 470 4500 470 {}
-N 4450 360 4450 400 {}
-N 4450 400 4450 440 {}
-N 4410 470 4410 400 {}
-N 4410 400 4450 400 {}
-N 4450 400 4670 400 {}
-N 4670 400 4670 430 {}
-N 4670 490 4670 900 {}
-N 4450 500 4450 520 {}
-N 4450 520 4450 550 {}
-N 4450 610 4450 900 {}
+N 3100 60 3100 0 {}
+N 3100 120 3100 160 {}
+N 3100 160 3180 160 {}
+N 3350 60 3350 0 {}
+N 3350 120 3350 160 {}
+N 3350 160 3430 160 {}
+N 4050 300 4050 0 {}
+N 4050 470 4100 470 {}
+N 4050 360 4050 400 {}
+N 4050 400 4050 440 {}
+N 4010 470 4010 400 {}
+N 4010 400 4050 400 {}
+N 4050 400 4270 400 {}
+N 4270 400 4270 430 {}
+N 4270 490 4270 900 {}
+N 4050 500 4050 520 {}
+N 4050 520 4050 550 {}
+N 4050 610 4050 900 {}
 N 0 1620 100 1620 {}
 N 100 1620 100 1650 {}
 N 100 1710 100 1750 {}
@@ -451,27 +451,27 @@ N 3450 1810 3450 1840 {}
 N 3450 1900 3450 1940 {}
 N 2950 1940 3450 1940 {}
 N 3450 1940 3800 1940 {}
-N 3940 1710 4040 1710 {}
-N 4040 1770 4040 1800 {}
-N 4040 1800 4160 1800 {}
-N 4160 1800 4160 1830 {}
-N 4160 1890 4160 2050 {}
-N 4450 1450 4450 1150 {}
-N 4450 1510 4450 1550 {}
-N 4450 1550 4450 1590 {}
-N 4450 1650 4450 2050 {}
+N 4200 1710 4300 1710 {}
+N 4300 1770 4300 1800 {}
+N 4300 1800 4420 1800 {}
+N 4420 1800 4420 1830 {}
+N 4420 1890 4420 2050 {}
+N 4050 1450 4050 1150 {}
+N 4050 1510 4050 1550 {}
+N 4050 1550 4050 1590 {}
+N 4050 1650 4050 2050 {}
 N 0 0 700 0 {}
 N 700 0 1000 0 {}
 N 1000 0 1530 0 {}
 N 1530 0 2010 0 {}
-N 2010 0 4000 0 {}
-N 4000 0 4200 0 {}
-N 4200 0 4450 0 {}
+N 2010 0 3100 0 {}
+N 3100 0 3350 0 {}
+N 3350 0 4050 0 {}
 N 0 1150 700 1150 {}
 N 700 1150 1000 1150 {}
 N 1000 1150 1530 1150 {}
 N 1530 1150 2010 1150 {}
-N 2010 1150 4450 1150 {}
+N 2010 1150 4050 1150 {}
 N 0 900 280 900 {}
 N 280 900 480 900 {}
 N 480 900 700 900 {}
@@ -480,8 +480,8 @@ N 800 900 1000 900 {}
 N 1000 900 1100 900 {}
 N 1100 900 1770 900 {}
 N 1770 900 2000 900 {}
-N 2000 900 4450 900 {}
-N 4450 900 4670 900 {}
+N 2000 900 4050 900 {}
+N 4050 900 4270 900 {}
 N 0 2050 280 2050 {}
 N 280 2050 480 2050 {}
 N 480 2050 700 2050 {}
@@ -490,8 +490,8 @@ N 800 2050 1000 2050 {}
 N 1000 2050 1100 2050 {}
 N 1100 2050 1770 2050 {}
 N 1770 2050 2000 2050 {}
-N 2000 2050 4160 2050 {}
-N 4160 2050 4450 2050 {}
+N 2000 2050 4050 2050 {}
+N 4050 2050 4420 2050 {}
 C {lab_wire.sym} 100 600 0 1 {name=l1 lab=polarity_i_in}
 C {lab_wire.sym} 300 600 0 1 {name=l2 lab=polarity_i_bar}
 C {lab_wire.sym} 500 600 0 1 {name=l3 lab=polarity_i}
@@ -529,9 +529,9 @@ C {lab_wire.sym} 3530 600 0 1 {name=l34 lab=base_in}
 C {lab_pin.sym} 2950 660 0 1 {name=l35 lab=degeneration_i1}
 C {lab_pin.sym} 3450 660 0 0 {name=l36 lab=degeneration_i2}
 C {lab_pin.sym} 0 900 0 0 {name=l37 lab=GND}
-C {lab_pin.sym} 4500 470 0 1 {name=l38 lab=GND}
-C {lab_wire.sym} 4450 400 0 1 {name=l39 lab=lower_bias}
-C {lab_pin.sym} 4450 520 0 0 {name=l40 lab=bias_divider}
+C {lab_pin.sym} 4100 470 0 1 {name=l38 lab=GND}
+C {lab_wire.sym} 4050 400 0 1 {name=l39 lab=lower_bias}
+C {lab_pin.sym} 4050 520 0 0 {name=l40 lab=bias_divider}
 C {lab_wire.sym} 100 1750 0 1 {name=l41 lab=polarity_q_in}
 C {lab_wire.sym} 300 1750 0 1 {name=l42 lab=polarity_q_bar}
 C {lab_pin.sym} 220 1610 0 0 {name=l43 lab=VDD}
@@ -572,5 +572,5 @@ C {lab_wire.sym} 3530 1750 0 1 {name=l77 lab=base_qn}
 C {lab_pin.sym} 2950 1810 0 1 {name=l78 lab=degeneration_q1}
 C {lab_pin.sym} 3450 1810 0 0 {name=l79 lab=degeneration_q2}
 C {lab_pin.sym} 0 1150 0 0 {name=l80 lab=VCC}
-C {lab_wire.sym} 4040 1800 0 1 {name=l81 lab=vbn_filtered}
-C {lab_wire.sym} 4450 1550 0 1 {name=l82 lab=switch_reference}
+C {lab_wire.sym} 4300 1800 0 1 {name=l81 lab=vbn_filtered}
+C {lab_wire.sym} 4050 1550 0 1 {name=l82 lab=switch_reference}

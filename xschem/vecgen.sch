@@ -105,8 +105,8 @@ T {cascode gate at 0.87 VCC. It comes} 1840 -1800 0 0 0.3 0.3 {}
 T {from VCC rather than VBN, so the} 1840 -1782 0 0 0.3 0.3 {}
 T {cascodes hold every mirror under} 1840 -1764 0 0 0.3 0.3 {}
 T {1.5 V VCE with the references off} 1840 -1746 0 0 0.3 0.3 {}
-T {base bias, one mirror unit through} 3030 -1950 0 0 0.3 0.3 {}
-T {720 Ohm and 600 Ohm below VCC} 3030 -1932 0 0 0.3 0.3 {}
+T {base bias, one mirror unit through} 2200 -1920 0 0 0.3 0.3 {}
+T {720 Ohm and 600 Ohm below VCC} 2200 -1902 0 0 0.3 0.3 {}
 T {A1 tail, ten units with a cascode} 560 -1230 0 0 0.3 0.3 {}
 T {VIP current source, five units with a cascode.} 1080 -1230 0 0 0.3 0.3 {}
 T {150 Ohm ahead of the cascode hides its drain} 1080 -1212 0 0 0.3 0.3 {}
