@@ -14,7 +14,7 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
-.PHONY: all netlists rtl layout run check test signoff crossings plots clean
+.PHONY: all netlists rtl layout run check test signoff crossings plots schematic-plots clean
 
 all: netlists rtl layout
 
@@ -72,6 +72,29 @@ check: all test signoff
 # drawn cells as PNG for the documents
 plots: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plots/layout.py build/layout/$$cell.gds doc/plots/$$cell.png; done
+
+# leaf schematics as PNG for the datasheet, outside CI: xschem draws on a virtual display
+# (xvfb-run) and ImageMagick cuts the export to 16 colours
+SCHEMATIC_PLOTS = $(CELLS:%=doc/plots/schematic_%.png)
+PLOT_DIR = build/schematic_plots
+
+schematic-plots: $(SCHEMATIC_PLOTS)
+
+# The kit's rppd symbol prints its resistance as an expression that this xschem leaves
+# unevaluated, so the plots use a copy of the symbol without that line.
+$(PLOT_DIR)/sg13g2_pr/rppd.sym: $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/sg13g2_pr/rppd.sym
+	@mkdir -p $(dir $@)
+	sed '/R=@value/d' $< >$@
+
+# PDK is set here because the kit's xschemrc, given a display, sources its menus from the kit that PDK names
+doc/plots/schematic_%.png: xschem/%.sch xschem/coil.sym doc/plots/schematic.tcl $(PLOT_DIR)/sg13g2_pr/rppd.sym
+	@mkdir -p $(PLOT_DIR) $(HOME)/.xschem
+	@rm -f $(PLOT_DIR)/$*.png
+	PDK=ihp-sg13g2 xvfb-run -a xschem -r --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; set plot_scale 0.7; set plot_file $(CURDIR)/$(PLOT_DIR)/$*.png; set XSCHEM_LIBRARY_PATH $(CURDIR)/$(PLOT_DIR):$$XSCHEM_LIBRARY_PATH; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  --script doc/plots/schematic.tcl $< </dev/null >$(PLOT_DIR)/$*.log 2>&1
+	@test -s $(PLOT_DIR)/$*.png || { cat $(PLOT_DIR)/$*.log; exit 1; }
+	magick $(PLOT_DIR)/$*.png -colors 16 +dither PNG8:$@
 
 # block benches once at the crossings of bench/crossings.toml, outside CI
 CROSSINGS = ss_cold_high,ff_hot_low,ff_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs
