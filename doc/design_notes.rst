@@ -363,3 +363,41 @@ Q vector 3.3 dB under its schematic (vecgen_ac, tt)
    outputs' 5.5 fF to ground and about 2.1 fF of the A3 outputs' 6.0 fF. The ratio stays above +1.5 dB at ss_hot and ss_cold. This is open. The schematic
    already spans -2.26 to +1.17 dB over the corners, so no wiring change alone holds +-1.5 dB at
    ss_hot and ff_cold together.
+
+Low-range linearity
+-------------------
+
+The first attempt is under "lna, fourth pass". Two tones at -50 dBm a tone on the extracted core
+now give -23.4 dBm up to RFOUT, -23.8 dBm up to the vecgen's I output and -24.2 dBm at the
+channel output (iip3, tt), so the lna still sets the low range's intercept.
+
+Second attempt, an attenuator ahead of Q2 (own netlist copy; lna_ac, iip3 and stress)
+   Q2 stayed at 3.0 mA in both ranges (M5 always on) and the range step came from a shunt on
+   Q2's base that RANGE switches in: 1.35 pF of cap_cmim, 13 Ohm of rppd and an 80 um hv NMOS
+   gated from the level shifter's switch_gate. The range step was 8.8 dB and the intercept rose to
+   -11.1 dBm at RFOUT, -14.2 dBm at the I output and -17.3 dBm at the channel (tt). It failed the
+   stress tone. The shunt loads Q1's tank through C5 and detunes it, so the common-base gain went
+   from 14.7 to 18.4 dB, and at ff_cold the -15 dBm tone drove Q1 to 1.53 V and 0.24 V. With L1
+   cut from 700 to 500 pH to re-centre the tank, the two ranges detuned the tank differently
+   (common-base gain 12.6 dB high, 17.1 dB low) and the range step fell to 4.6 dB. The change was
+   taken back. Referred to RFIN, the second attempt's intercepts split into -11.1 dBm for the lna,
+   -11.2 dBm for the vecgen and -14.3 dBm for the modulator and outbuf together.
+
+Third attempt, by analysis: the modulator's swing
+   With the lna and the vecgen made ideal, the modulator and outbuf alone hold the channel at
+   -14.3 dBm. At -8 dBm the available input is 0.126 V peak, and with the low range's 13.8 dB of
+   gain (channel_cal, tt) the output intercept must be 0.61 V peak across OUTP and OUTN. Each
+   Gilbert cell can swing at most its tail current times its load, 2 mA into about 100 Ohm, or
+   0.2 V peak differential, and a calibrated state never uses more than the weaker vector at full
+   code. A degenerated pair's intercept lies two to three times above that clipping level, so
+   the modulator sits 6 dB short, as the simulation shows. Three ways out were weighed:
+   - Tails of 5 to 6 mA at the same loads add about 18 mW (two tails, 3.5 mA more each, at
+     2.5 V), so power reaches about 89 mW at tt against the specification's 85 mW. The shared
+     loads would also drop twice the voltage and take the quad headroom of the level plan.
+   - Removing 6 dB of gain ahead of the modulator would have to come out of the lna, whose gain
+     holds the noise figure at 6.9 dB at ss_hot against the 8 dB limit.
+   - The range step cannot take the gain out of the low range alone, because it is bounded to
+     6 to 10 dB and already spans 6.9 to 8.4 dB over the corners.
+   So the -8 dBm target is out of reach with this architecture within the power, noise figure
+   and range rows. The lna stays as it was before the second attempt, and the stretch row stays
+   printed as missed with its figure of -24.2 dBm at tt on the extracted core.
