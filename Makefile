@@ -14,7 +14,7 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
-.PHONY: all netlists rtl layout run check test signoff crossings plots clean
+.PHONY: all netlists rtl layout run check test tb flow signoff crossings plots clean
 
 all: netlists rtl layout
 
@@ -43,6 +43,13 @@ build/rtl/decoder_cosim.vvp: rtl/decoder_cosim.sv rtl/decoder.sv
 build/rtl/cosim_stimulus.txt: bench/decoder_cosim_stimulus.py bench/decoder_stimulus.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) bench/decoder_cosim_stimulus.py $@
+
+# decoder testbench in Icarus, and the decoder through the OpenROAD flow
+tb:
+	bash verif/run.sh
+
+flow:
+	bash flow/run.sh
 
 # calibrate at the typical corner and print the table and figures
 run: all
