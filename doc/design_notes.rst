@@ -363,3 +363,15 @@ Q vector 3.3 dB under its schematic (vecgen_ac, tt)
    outputs' 5.5 fF to ground and about 2.1 fF of the A3 outputs' 6.0 fF. The ratio stays above +1.5 dB at ss_hot and ss_cold. This is open. The schematic
    already spans -2.26 to +1.17 dB over the corners, so no wiring change alone holds +-1.5 dB at
    ss_hot and ff_cold together.
+
+decoder
+-------
+
+Flow over its 15-minute budget with the platform's tracks (OpenROAD flow by hand, 2 cores)
+   A run with the platform's own routing tracks and its global-routing layer adjustment of
+   0.05 took 1087 s, of which global routing took 252 s and detailed routing 725 s, starting
+   from 1366 violations. Those tracks miss the cells' grid. The flow therefore makes its tracks at
+   0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the site width and the row pitch, with
+   an adjustment of 0.3. Global routing then takes 59 s, detailed routing starts from 709
+   violations and ends clean, and the whole flow takes 491 s (552 s with the timing at both
+   corners, ``signoff sim signoff/tamebeam.toml decoder_flow``).

@@ -164,7 +164,9 @@ names another bench. A corner range means the worst and best of tt, ss_hot, ss_c
      - ``make signoff`` runs the three configurations side by side. The extraction first slowed
        the channel by 2.5 times, and three causes were removed (MOS fingers, a tight reltol in
        stress, and the extraction's floating resistor-body nets, now shunted by rshunt=1e12). The
-       flow is not built yet.
+       decoder's flow makes its routing tracks on the cells' grid with a layer adjustment of
+       0.3, and ran in 552 s alone on 2 cores (``signoff sim`` of decoder_flow), within its budget of 15
+       minutes.
      - Run times in the table below. channel_cal, stress, channel_tran and decoder_cosim still
        run over their per-run budgets on a fully loaded machine; the whole check stays under the
        30-minute aim.
