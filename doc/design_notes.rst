@@ -401,3 +401,15 @@ Third attempt, by analysis: the modulator's swing
    So the -8 dBm target is out of reach with this architecture within the power, noise figure
    and range rows. The lna stays as it was before the second attempt, and the stretch row stays
    printed as missed with its figure of -24.2 dBm at tt on the extracted core.
+
+decoder
+-------
+
+Flow over its 15-minute budget with the platform's tracks (OpenROAD flow by hand, 2 cores)
+   A run with the platform's own routing tracks and its global-routing layer adjustment of
+   0.05 took 1087 s, of which global routing took 252 s and detailed routing 725 s, starting
+   from 1366 violations. Those tracks miss the cells' grid. The flow therefore makes its tracks at
+   0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the site width and the row pitch, with
+   an adjustment of 0.3. Global routing then takes 59 s, detailed routing starts from 709
+   violations and ends clean, and the whole flow takes 491 s (552 s with the timing at both
+   corners, ``signoff sim signoff/tamebeam.toml decoder_flow``).
