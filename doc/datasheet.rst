@@ -1,0 +1,254 @@
+tamebeam 24 GHz receive channel
+===============================
+
+tamebeam is one receive channel of an automotive radar beamformer at 24 GHz on IHP SG13G2. It
+amplifies the antenna signal, turns it to one of sixteen phase states in steps of 22.5 deg and
+drives the next stage differentially. A beamformer chip places one channel behind each antenna
+element and gives each its own state, so the array can steer its beam and shape its sidelobes.
+
+The phase shifter is an active vector modulator. The input stage feeds a vector generator that
+makes two vectors about 100 deg apart, and a Gilbert modulator weights each vector with a 5-bit
+current DAC, sets its sign and sums the two in current. Because the vectors are neither exactly
+orthogonal nor exactly equal, every state depends on trim, and a production calibration writes
+a 32-entry table (sixteen states in each of two gain ranges) into the channel's decoder.
+
+Every figure in this datasheet comes from simulation in ngspice with the kit's models. Each
+result names the run that made it and whether it comes from the transistor channel with the
+extracted core (vecgen and modulator from their layouts, the other cells from their
+schematics), from the schematic alone, or from the Verilog-A model.
+
+Block diagram
+-------------
+
+::
+
+          IBIAS  IREF
+            |     |
+          [bias]--+------- VBN (RF mirror bus, beta-helper) ---------+
+            |VGDAC                                                    |
+ RFIN --[lna]--RFOUT--+--[A1]---------------EF--VI--+                 |
+         |  RANGE     |                             |--[modulator]--[outbuf]--OUTP/OUTN
+        (Q1 CB,       +--[A2]--[A3 pole]----EF--VQ--+   |      |         (next stage)
+         Q2/Q3 cascode)    [vecgen]                   TAILI  TAILQ  IPOL QPOL
+                                                      [dac5] [dac5]
+                              range, state[3:0] -> [decoder] -> I0..I4, Q0..Q4, IPOL, QPOL
+
+| Block | Function |
+|---|---|
+| lna | common-base HBT input (Q1, ten units) matched to 50 Ohm, then a Q2/Q3 cascode. RANGE cuts the cascode's current for the low range and leaves Q1 alone, so the match holds in both ranges |
+| vecgen | A1 turns the signal differential, A2 does the same and A3 adds a pole that turns its vector about 100 deg from A1's. Emitter followers drive the modulator |
+| modulator | two Gilbert cells, one for each vector, with their tails from the DACs and their signs from IPOL and QPOL, summed on shared 100 Ohm loads with 200 pH shunt-peaking coils |
+| outbuf | differential emitter follower into the next stage |
+| dac5 (two) | 5-bit binary-weighted sg13_lv current DAC, 2.0 mA full scale at 27 C, with an always-on keep-alive unit |
+| bias | mirrors the two reference currents onto the RF bias bus VBN (through a beta-helper) and the DAC gate line VGDAC |
+| decoder | holds the calibration table and drives the DAC bits and polarities for the selected range and state |
+
+Coils (the lna's and the modulator's two peaking coils) are lumped models of Q 15, because the
+kit has no inductor model. The drawn modulator excludes its two coils.
+
+Pins
+----
+
+The analog channel is ``tamebeam_channel`` in ``spice/tamebeam_channel.spice``.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| RFIN | in | 0 V DC, through the input coil to GND | antenna input, 50 Ohm |
+| OUTP, OUTN | out | about 1.3 to 1.8 V DC | differential output into the next stage's input (400 fF coupling into a common-emitter stage on the benches) |
+| RANGE | in | 0 or VDD | VDD selects the high range |
+| I0..I4, Q0..Q4 | in | 0 or VDD | DAC codes of the I and Q vectors, bit 0 the LSB |
+| IPOL, QPOL | in | 0 or VDD | VDD inverts the vector |
+| IBIAS | in | current from VCC, 20 uA PTAT (at 27 C); the pin sits at 1.84 to 2.05 V | RF bias reference |
+| IREF | in | current from VDD, 20 uA PTAT (at 27 C); the pin sits at 0.36 to 0.46 V | DAC reference |
+| VCC | supply | 2.5 V | RF blocks and bias |
+| VDD | supply | 1.2 V | DACs and logic |
+| GND | supply | 0 V | |
+
+RANGE, the DAC bits and the polarity inputs each enter through 20 kOhm of rppd, which slows the
+logic edges that reach the analog cells. They are driven by the decoder through the kit's
+sg13g2 standard-cell buffers.
+
+The reference sources need the headroom below at every corner (power bench, all bits set, high
+range, ``signoff sim signoff/tamebeam.toml power --corner tt,ss_hot,ss_cold,ff_cold``). The
+IBIAS pin is the gate of an hv NMOS follower above VBN, so a real reference must work with a
+third of a volt at slow silicon.
+
+| Corner | V(IBIAS) | headroom to VCC | V(IREF) | headroom to VDD |
+|---|---|---|---|---|
+| tt (2.5 V, 27 C) | 1.92 V | 0.58 V | 0.40 V | 0.80 V |
+| ss_hot (2.375 V, 105 C) | 2.05 V | 0.32 V | 0.46 V | 0.68 V |
+| ss_cold (2.375 V, -40 C) | 2.04 V | 0.33 V | 0.45 V | 0.69 V |
+| ff_cold (2.625 V, -40 C) | 1.84 V | 0.79 V | 0.36 V | 0.90 V |
+
+Decoder (``rtl/decoder.sv``):
+
+| Port | Width | Function |
+|---|---|---|
+| clk | 1 | 100 MHz clock |
+| rst_n | 1 | asynchronous reset, low; clears the table and mutes the outputs (all codes 0) |
+| range, state | 1, 4 | range (1 is high) and phase state |
+| load_en, load_addr, load_data | 1, 5, 12 | table write port, address {range, state} |
+| range_o, i_code, i_pol, q_code, q_pol | 1, 5, 1, 5, 1 | to RANGE, I0..I4, IPOL, Q0..Q4, QPOL |
+
+A table word is {q_pol, q_code[4:0], i_pol, i_code[4:0]}. The decoder registers the addressed
+word onto its outputs every clock, so a new range or state reaches the DACs one clock after it is
+sampled, and each modulator tail settles within 1 % in 1.7 to 2.1 ns after that edge
+(decoder_cosim, all four corners).
+
+Operating conditions
+--------------------
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| VCC | 2.375 V | 2.5 V | 2.625 V |
+| VDD | 1.14 V | 1.2 V | 1.26 V |
+| Temperature | -40 C | 27 C | 105 C |
+| IBIAS, IREF | | 20 uA x T / 300.15 K | |
+| Frequency | 24.0 GHz | 24.125 GHz | 24.25 GHz |
+| Input level, survived | | | -15 dBm (low range), -30 dBm (high range) |
+
+Within these conditions no HBT sees more than 1.5 V collector to emitter and no sg13_lv device
+more than 1.32 V, at power-up (VCC up before the references), at codes 0 and 31 and with the
+input tones above (stress bench, largest 1.46 V and 1.27 V).
+
+Calibration
+-----------
+
+Each channel is calibrated once in production test at 2.5 V, 1.2 V and 27 C, and the table then
+holds over supply and temperature. The tester runs ``tamebeam/cal.py``:
+
+1. For each range, measure the transfer at 24.0, 24.125 and 24.25 GHz with each vector alone
+   (the other at code 0), at both polarities and codes 2, 4, 8, 16, 24 and 31, and with both
+   codes at 0 at all four polarity pairs (28 settings a range).
+2. The procedure subtracts the zero vector, interpolates each vector's magnitude and phase
+   against code, and predicts every one of the 2 x 2 x 32 x 32 code and polarity pairs by
+   superposition.
+3. For the sixteen states it picks the pairs nearest a circle of ideal 22.5 deg steps, with the
+   common phase and the radius chosen to minimise the worst state. Both ranges share the radius
+   as a fraction of each range's weaker vector, so the range step stays the RF path's own.
+4. It writes the 32 words, low range first (address {range, state}).
+
+The procedure refuses a measurement that is missing, not finite or of the wrong shape, polarity
+pairs more than 20 deg from opposite, a magnitude that does not rise with code, an angle between
+the vectors outside 60 to 120 deg, and a solution whose worst state misses its ideal point by
+more than 0.12 of the radius.
+
+The table is loaded after reset through the write port, one word a clock with load_en high
+(``make run`` prints the table of the typical corner with its fields). Until it is loaded every
+entry is 0, which mutes the channel.
+
+Performance
+-----------
+
+Figures over the four corners of the specification (tt; ss at 2.375 V and 105 C; ss at 2.375 V
+and -40 C; ff at 2.625 V and -40 C). Gain is the differential voltage gain into the next stage's
+input per volt of available source voltage, not S21. The channel rows come from one run of
+``signoff run signoff/tamebeam.toml`` on the extracted core.
+
+RESULTS_TABLE
+
+Curves
+------
+
+.. image:: plots/states.png
+
+Gain and phase of the sixteen calibrated states from 20 to 28 GHz in both ranges, with the
+calibration band shaded. The phases are drawn from state 0. (``make datasheet-runs``:
+``signoff sim bench/datasheet.toml datasheet_curves --corner tt``, extracted core, table from
+that run's own calibration, drawn by ``doc/plots/curves.py``.)
+
+.. image:: plots/constellation.png
+
+The calibrated states of both ranges at 24.1 GHz (channel_cal at tt in the sign-off run,
+extracted core, ``doc/plots/constellation.py``).
+
+.. image:: plots/noise_s11.png
+
+S11 and the noise figure against frequency for state 0 of each range (the same datasheet_curves
+run). The specification bounds the noise figure in the high range only.
+
+Over temperature and supply
+---------------------------
+
+The table below is the transistor channel at tt with the extracted core, calibrated once at 27 C
+and judged at each temperature with that table (``make temperature-sweep``: ``signoff sim
+signoff/tamebeam.toml channel_cal --corner tt --at temp=-40,-10,27,60,105``). Phase and gain
+errors are the worst over 24.0 to 24.25 GHz and both ranges.
+
+| Temperature | Gain, high range | Range step | Noise figure | RMS phase error | RMS gain error |
+|---|---|---|---|---|---|
+| -40 C | 22.5 dB | 7.9 dB | 3.8 dB | 0.89 deg | 0.11 dB |
+| -10 C | 22.2 dB | 7.9 dB | 4.2 dB | 0.65 deg | 0.08 dB |
+| 27 C | 21.7 dB | 8.0 dB | 4.7 dB | 0.45 deg | 0.09 dB |
+| 60 C | 21.3 dB | 8.0 dB | 5.1 dB | 0.62 deg | 0.12 dB |
+| 105 C | 20.7 dB | 8.0 dB | 5.7 dB | 1.02 deg | 0.17 dB |
+
+MODEL_SWEEP
+
+Calibration with measurement noise
+----------------------------------
+
+A tester reads gain and phase with some noise. We recorded the channel's transfer with each
+vector alone at every code and polarity and the zero vector, both ranges, at 2.5 V, 1.2 V and
+27 C at tt on the extracted core (``make vector-case``, kept as
+``tests/cases/channel_tt_vectors.txt``). ``make noise-study`` takes the tester's 28 settings a
+range from that record, multiplies each reading by a gain error and turns it by a phase error
+(normal, seed 1, 50 trials a level), solves, and judges the chosen states on the record itself
+at the three calibration frequencies. The figures are the worst over both ranges and
+frequencies, as mean and worst of the 50 trials. No trial was refused.
+
+| Measurement noise (1 sigma) | RMS phase error, mean / worst | RMS gain error, mean / worst |
+|---|---|---|
+| none | 0.43 deg | 0.095 dB |
+| 0.05 dB, 0.3 deg | 0.81 / 1.25 deg | 0.110 / 0.140 dB |
+| 0.1 dB, 1 deg | 1.14 / 1.68 deg | 0.149 / 0.212 dB |
+| 0.2 dB, 2 deg | 1.91 / 2.58 deg | 0.230 / 0.328 dB |
+
+A tester with 0.2 dB and 2 deg of noise still leaves the typical channel well inside 6 deg and
+1 dB. The study judges states by superposition of the recorded vectors, as the calibration
+itself predicts them, so it holds the measurement noise alone and not the small interaction
+between the two Gilbert cells. ``tests/test_sensitivity.py`` solves the recorded measurement.
+
+Drawn cells
+-----------
+
+vecgen and modulator are drawn by KLayout scripts (``layout/vecgen.py``,
+``layout/modulator.py``) from the kit's PCells. ``signoff run`` on ``signoff/vecgen.toml`` and
+``signoff/modulator.toml`` runs the kit's DRC deck and an LVS against the schematic, extracts
+the capacitance with Magic and simulates the extracted cell at the four corners.
+
+| Cell | Area | Wiring capacitance | DRC, LVS | Row on the extracted cell |
+|---|---|---|---|---|
+| vecgen | 41,776 um2 (384 x 109 um) | 899 fF | 0 errors, match | vector angle 85 to 115 deg: 91.3 to 101.6 deg |
+| modulator (without its two coils) | 23,965 um2 (253 x 95 um) | 857 fF | 0 errors, match | full-scale gain at least 4 dB: 4.84 to 6.73 dB |
+
+.. image:: plots/vecgen.png
+
+.. image:: plots/modulator.png
+
+Schematics
+----------
+
+The leaf cells as drawn in xschem, exported by xschem itself (``make schematic-plots``). The
+netlists that the benches and LVS read are made from these files.
+
+.. image:: plots/schematic_lna.png
+
+.. image:: plots/schematic_vecgen.png
+
+.. image:: plots/schematic_modulator.png
+
+.. image:: plots/schematic_outbuf.png
+
+.. image:: plots/schematic_dac5.png
+
+.. image:: plots/schematic_bias.png
+
+Known limits
+------------
+
+The low range misses the specification's stretch target for linearity (IIP3 at least -8 dBm at
+tt) at -24.2 dBm. The design notes record the attempts and the analysis.
+
+The Rollett factor is large because the simulated reverse path has no substrate or supply
+coupling, and the noise figure comes from ``.noise`` on transistors.

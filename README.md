@@ -6,7 +6,8 @@ splits it into two vectors about 100 deg apart, and a Gilbert vector modulator w
 them with two 5-bit current DACs and sums them in current. An emitter follower drives the next
 stage. A SystemVerilog decoder maps the range and a 4-bit state to DAC codes and polarity bits
 from a table that the production calibration writes, so that each of the sixteen states turns
-the signal by a multiple of 22.5 deg. A beamformer chip repeats the channel.
+the signal by a multiple of 22.5 deg. A beamformer chip repeats the channel. The datasheet,
+for an engineer who integrates the channel, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
           IBIAS  IREF
@@ -84,6 +85,10 @@ Gain is the differential voltage gain into the next stage's input, not S21.
 | Tail settling after a code change, slower tail (shown) | within 20 ns | 1.7 to 2.1 ns | decoder_cosim, ss_hot | extracted core |
 | RMS phase error at tt (stretch) | at most 3 deg | 0.45 deg | channel_cal, tt | extracted core |
 | Low-range IIP3 (stretch) | at least -8 dBm | -24.2 dBm, missed | iip3, tt | extracted core |
+| Decoder testbench: failures, checks | 0 failures, at least 512 checks | 0 of 891 | decoder_tb | RTL in Icarus |
+| Decoder output bits unknown after reset | 0 | 0 | decoder_tb | RTL in Icarus |
+| Decoder after routing: DRC and antenna violations | 0 | 0 | decoder_flow | OpenROAD flow |
+| Decoder worst slack, slow and fast corners, 5 % derate, 100 MHz | at least 0 ns | +0.19 ns (hold, fast) | decoder_flow | OpenROAD flow |
 
 The two drawn cells are judged on their own by `signoff run signoff/vecgen.toml` and
 `signoff run signoff/modulator.toml`, with the kit's DRC deck and an LVS match against their
@@ -97,8 +102,10 @@ schematics, and one row each on the extracted cell at the four corners.
 The least HBT collector-emitter voltage in operation and under the stress tones is 0.61 V
 (stress, ss_hot), against the 0.6 V floor of the level plan. The Rollett factor is large because
 the simulated reverse path has no substrate or supply coupling. The low range misses its
-linearity target because Q2 runs undegenerated at 0.75 mA in that range; the design notes keep
-the attempt that fixed it and why it was taken back. The extracted vecgen's Q vector is 1.9 dB
+linearity target. Its design notes keep three attempts: two on the lna, each taken back because
+the linear low range passed the -15 dBm stress tone into devices that then left their voltage
+limits, and an analysis that shows the modulator's swing holds the channel under -14 dBm unless
+power, noise figure or the range step give way. The extracted vecgen's Q vector is 1.9 dB
 under its schematic, so the I/Q ratio runs from -0.9 dB to +2.4 dB over the corners, wider than
 the plan's 1 dB; the calibration absorbs it, and no row is missed.
 
@@ -112,10 +119,6 @@ temperature and passives that the locked corners leave out (`make crossings`, re
 
 The drawn vecgen (top) and modulator (bottom), rendered by `doc/plots/layout.py` from the GDS
 that `make layout` writes (`make plots`).
-
-Not built yet, and so on the pending list: the Verilog-A model and its comparison with the
-transistors, the decoder's self-checking testbench, reset test and OpenROAD flow, the planted
-faults that guard them, and the datasheet.
 
 ![Calibrated states](doc/plots/constellation.png)
 
@@ -131,12 +134,21 @@ Two commands on a fresh clone:
 | `make run` | netlists the cells, draws the core, compiles the decoder, calibrates the channel at the typical corner and prints its 32-entry table with its gain, phase error and gain error |
 | `make check` | the Python tests, then `signoff run` on every configuration in `signoff/`, side by side |
 
-`.ci/run` installs the Python packages and calls `make check`. Outside CI, `make crossings` runs
-the block benches at the crossed corners and `make plots` renders the drawn cells.
+`.ci/run` installs the Python packages and calls `make check`. Outside CI:
 
-The project needs these tools on the machine: ngspice 45, xschem, Icarus Verilog, KLayout with
-its Python module (for the layout scripts), Magic and Netgen (which `signoff` runs for the
-extraction and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+| command | what it does |
+|---|---|
+| `make tb`, `make flow` | the decoder's testbench in Icarus, and its OpenROAD flow into `build/flow` |
+| `make crossings` | the block benches at the crossed corners of `bench/crossings.toml` |
+| `make datasheet-runs` | the datasheet's curves against frequency at tt, and their plots |
+| `make temperature-sweep` | the phase error on transistors at tt from -40 to 105 C |
+| `make vector-case`, `make noise-study` | the vector record kept in `tests/cases/`, and the calibration against measurement noise |
+| `make plots`, `make schematic-plots` | the drawn cells, and the schematics through xschem (needs xvfb and ImageMagick) |
+
+The project needs these tools on the machine: ngspice 45, xschem, Icarus Verilog, OpenVAF,
+KLayout with its Python module (for the layout scripts), Magic and Netgen (which `signoff` runs
+for the extraction and LVS), Yosys and OpenROAD with the OpenROAD flow scripts (`$FLOW_HOME`),
+the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
 that judges the benches against the specification's rows. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list
 (`signoff/pending`), which CI prints.
@@ -150,7 +162,10 @@ that judges the benches against the specification's rows. Only `SIGNOFF PASS`, t
 | `layout/` | the KLayout scripts that draw vecgen and modulator |
 | `bench/` | ngspice decks and the command benches, fixtures in `bench/lib/` |
 | `rtl/` | the decoder and its d_cosim wrapper |
+| `verif/` | the decoder's self-checking testbench and its run script |
+| `flow/` | the OpenROAD flow settings of the decoder and the script that runs it |
+| `model/` | the Verilog-A model of the channel |
 | `tamebeam/` | the production calibration (`cal.py`) and the bench measurements (`measure.py`) |
 | `signoff/` | the configurations of the channel and of the two drawn cells, the copies of the locked limits and the pending list |
-| `tests/` | pytest tests of the calibration, the measurements and the bench helpers, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the crossed-corner runs and the plots |
+| `tests/` | pytest tests of the calibration, the measurements and the bench helpers, a recorded measurement in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design review, design notes, the crossed-corner runs and the plots |
