@@ -14,9 +14,9 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
-.PHONY: all netlists rtl layout run check test signoff crossings plots clean
+.PHONY: all netlists rtl layout model run check test signoff crossings plots model-sweep clean
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 netlists: $(NETLISTS)
 
@@ -33,6 +33,13 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $@
+
+# Verilog-A model of the channel for ngspice
+model: build/model/tamebeam_channel.osdi
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 rtl: build/rtl/decoder_cosim.vvp build/rtl/cosim_stimulus.txt
 
@@ -79,6 +86,13 @@ BLOCK_BENCHES = lna_ac vecgen_ac modulator_ac outbuf_ac dac5_dc bias_dc bias_loo
 crossings: all
 	signoff sim bench/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim bench/crossings.toml stress --corner ff_hot_low,ss_cold_high --out build/crossings/stress
+
+# the channel model swept over temperature, supply and code at tt with its 27 C table, outside CI
+MODEL_RUN = build/model_sweep/signoff/spec/model_check/tt
+model-sweep: all
+	signoff sim signoff/tamebeam.toml model_check --corner tt --out build/model_sweep/signoff -j 1
+	$(PYTHON) model/sweep.py $(MODEL_RUN)
+	$(PYTHON) doc/plots/model_sweep.py doc/model_sweep.csv doc/plots/model_sweep.png
 
 clean:
 	rm -rf build

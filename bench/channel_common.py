@@ -38,11 +38,12 @@ def corner() -> dict:
         raise BenchError(f"run through signoff: {missing} is not set") from None
 
 
-def spiceinit(folder: Path) -> None:
-    """One thread and the kit's compiled models for ngspice runs in this folder."""
+def spiceinit(folder: Path, extra: list[Path] | None = None) -> None:
+    """One thread and the kit's compiled models, and any of the project's, for ngspice runs in this folder."""
     osdi = KIT / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines += [f"osdi {path}" for path in extra or []]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -157,3 +157,18 @@ def settle_times(time, signal, edges: Sequence[float], tolerance: float = 0.01) 
             raise MeasurementError(f"settling: the signal had not settled before {end:g} s")
         results.append(float(window_time[last + 1] - edge))
     return results
+
+
+def phase_difference_deg(transfers: Sequence[complex], reference: Sequence[complex]) -> float:
+    """Largest difference of a state's phase between two sets of transfers, common phase removed.
+
+    The common phase is the circular mean of the per-state phase differences, so a pure rotation of
+    every state reads zero.
+    """
+    values = _finite_complex(transfers, None, "transfers")
+    against = _finite_complex(reference, values.size, "reference transfers")
+    ratio = values / against
+    unit = ratio / np.abs(ratio)
+    common = np.angle(np.mean(unit))
+    difference = wrap_deg(np.degrees(np.angle(unit) - common))
+    return float(np.max(np.abs(difference)))
