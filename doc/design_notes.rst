@@ -363,3 +363,39 @@ Q vector 3.3 dB under its schematic (vecgen_ac, tt)
    outputs' 5.5 fF to ground and about 2.1 fF of the A3 outputs' 6.0 fF. The ratio stays above +1.5 dB at ss_hot and ss_cold. This is open. The schematic
    already spans -2.26 to +1.17 dB over the corners, so no wiring change alone holds +-1.5 dB at
    ss_hot and ff_cold together.
+
+model
+-----
+
+Quad transit time fitted below zero (model_check, tt)
+   Fitted freely, each Gilbert cell took a transit time of -1.2 ps. The lag at codes 1 to 3 grows
+   faster than one pole whose frequency follows the tail current, and the fit traded the high
+   codes for them. A negative transit time turns the pole into a lead at full scale and has no
+   physical meaning, so the fit now keeps it at zero or above. It lands on zero at every corner,
+   and the cell's contribution is then off by at most 1.9 % of full scale, at codes 1 to 3, where
+   the lower pair's own input pole adds lag the model leaves out. That moves a state by well under
+   a degree (phase_diff_deg 0.43 to 0.51 deg over the corners).
+
+Vectors move with the modulator's codes (model_check, tt)
+   The I vector at the modulator's inputs is 3.5 deg and 2.4 % away from its code-31 value at code
+   0, because the lower pair's input capacitance follows the tail current. The model keeps each
+   vector fixed, so each cell's contribution at every code is taken against its vector at code 31,
+   which puts the loading into the cell's curve, where the fit follows it.
+
+model_check at 144 s at ss_hot (model_check, ss_hot)
+   Nearly all of the run went into operating points, one for every code change. The Newton attempt
+   from the junction guess failed on the channel every time before gmin stepping took over, and at
+   105 C each gmin step spent up to 50 iterations before it gave up. The bench now goes straight to
+   gmin stepping with at most 20 iterations a step, which moved the transfers by under 1 ppm. Three
+   block codes a cell (2, 8 and 31) fit the cells as well as four did, and the DAC deck runs beside
+   the channel deck. The run takes 78 to 87 s at the four corners.
+
+A reference that loses its PTAT slope did not fail phase_error_sweep (model_check, tt and ss)
+   As a candidate for the model's planted fault, the VBN reference resistor RR was drawn in rhigh
+   (-2300 ppm/K) at its 27 C value, so the RF mirror currents lost their PTAT slope. The Q/I ratio
+   then moved with A3's gm, but phase_rms_sweep_deg only rose from 1.1 deg to 3.45 deg (tt) and
+   3.52 deg (ss_hot, ss_cold). The DAC currents reach both Gilbert cells alike, and the tt model with
+   its DAC currents held constant over temperature read only 2.2 deg, because the phase against
+   code barely changes between the codes the states use. The planted fault is therefore a width slip on the MSB switch of dac5,
+   which makes the DAC's weights themselves move with temperature and supply (8.67 deg at ss_hot
+   and ss_cold).
