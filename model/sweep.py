@@ -121,8 +121,9 @@ tt, in which the block simulations ran on the channel with the extracted vecgen 
 supplies move together, so 2.375 V goes with 1.14 V on VDD. Every figure below comes from the model,
 not from the transistors.
 
-This file and ``doc/model_sweep.csv`` were written by ``{command}`` on {date}, from the parameters
-in ``{source}``. ``doc/plots/model_sweep.py`` draws ``doc/plots/model_sweep.png`` from the CSV.
+``{command}`` wrote this file and ``doc/model_sweep.csv`` on {date}, from the
+parameters in ``{source}``.
+``doc/plots/model_sweep.py`` draws the plot below from the CSV.
 
 Phase and gain error
 --------------------
@@ -140,10 +141,11 @@ worst of 24.0, 24.125 and 24.25 GHz and of both ranges. The worst phase error of
 Vectors against code
 --------------------
 
-Each vector alone in the high range at 2.5 V and {CODE_FREQUENCY / 1e9:g} GHz, as gain (dB) and phase
-(deg) against the same vector at code 31 and the same temperature. The phase falls at low codes
-because the quad-emitter pole follows the tail current. At codes 1 to 3 the transistors lag more
-than this, because the lower pair's own input pole, which the model leaves out, adds lag there.
+Each vector alone in the high range at 2.5 V and {CODE_FREQUENCY / 1e9:g} GHz, as gain (dB) and
+phase (deg) against the same vector at code 31 and the same temperature. The phase falls at low
+codes because the quad-emitter pole follows the tail current. At codes 1 to 3 the transistors lag
+more than this, because the lower pair's own input pole, which the model leaves out, adds lag
+there.
 
 {table(code_header, code_body)}
 """
