@@ -43,7 +43,9 @@ def conditions_of(condition: model.Condition) -> dict:
     return {"temp": condition.temp, "vdd": condition.vdd, "vdd_lv": condition.vdd_lv}
 
 
-# DAC block: bias and both DACs with their tails held at the modulator's tail level
+# DAC block: bias and both DACs with their tails held at the modulator's tail level. This deck is
+# not the channel's netlist, so under mismatch its DACs are a draw of their own; the cell fits take
+# up a scale error of the currents.
 
 def dac_deck(here: dict, folder: Path) -> Path:
     lines = [
@@ -320,6 +322,7 @@ def main() -> int:
 
     # where the parameters came from
     nominal, cold, hot = fitted[0], fitted[1], fitted[2]
+    print(f"model calibrated at {NOMINAL['vdd']} V, {NOMINAL['vdd_lv']} V and {NOMINAL['temp']} C")
     print(f"parameters from {count} conditions: " + ", ".join(
         f"{c.name} {c.temp:g} C {c.vdd:g} V / {c.vdd_lv:g} V" for c in model.CONDITIONS))
     report("dac_lsb_ua", nominal["dac_i_w0"] * 1e6)
