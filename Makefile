@@ -14,10 +14,10 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
-.PHONY: all netlists rtl layout run check test tb flow signoff crossings plots schematic-plots \
-	datasheet-runs vector-case noise-study temperature-sweep clean
+.PHONY: all netlists rtl layout model run check test tb flow signoff crossings plots schematic-plots \
+	model-sweep datasheet-runs vector-case noise-study temperature-sweep clean
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 netlists: $(NETLISTS)
 
@@ -34,6 +34,13 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $@
+
+# Verilog-A model of the channel for ngspice
+model: build/model/tamebeam_channel.osdi
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 rtl: build/rtl/decoder_cosim.vvp build/rtl/cosim_stimulus.txt
 
@@ -128,6 +135,13 @@ noise-study:
 temperature-sweep: all
 	signoff sim signoff/tamebeam.toml channel_cal --corner tt --samples 0 --at temp=-40,-10,27,60,105 \
 	  --out $(DATASHEET_RUNS)/temperature
+
+# the channel model swept over temperature, supply and code at tt with its 27 C table, outside CI
+MODEL_RUN = build/model_sweep/signoff/spec/model_check/tt
+model-sweep: all
+	signoff sim signoff/tamebeam.toml model_check --corner tt --out build/model_sweep/signoff -j 1
+	$(PYTHON) model/sweep.py $(MODEL_RUN)
+	$(PYTHON) doc/plots/model_sweep.py doc/model_sweep.csv doc/plots/model_sweep.png
 
 clean:
 	rm -rf build
