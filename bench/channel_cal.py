@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from channel_common import (CAL_FREQUENCIES, NOMINAL, BenchError, alter_code, circuit, corner,  # noqa: E402
-                            read_complex, report, run_ngspice, spiceinit)
+from channel_common import (CAL_FREQUENCIES, NOMINAL, BenchError, ac_lines, alter_code, circuit,  # noqa: E402
+                            corner, measurement_settings, read_complex, report, run_ngspice, spiceinit)
 from tamebeam import cal, measure  # noqa: E402
 
 JUDGE_POINTS = 11
@@ -37,26 +37,13 @@ def calibration_deck(here: dict, folder: Path) -> Path:
     lines = [".control", "set appendwrite", "set wr_singlescale"]
     set_conditions(lines, NOMINAL)
     nominal_check(lines, level)
-    for high in RANGES:
-        for vector in range(2):
-            for polarity in range(2):
-                for code in cal.CODES:
-                    codes = (code, polarity, 0, 0) if vector == 0 else (0, 0, code, polarity)
-                    lines += alter_code(*codes, high, level)
-                    lines += _ac("cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
-        for i_pol in range(2):
-            for q_pol in range(2):
-                lines += alter_code(0, i_pol, 0, q_pol, high, level)
-                lines += _ac("cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
+    for high, *codes in measurement_settings(cal.CODES):
+        lines += alter_code(*codes, high, level)
+        lines += ac_lines("cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
     lines += [".endc", ".end"]
     deck = folder / "calibrate.sp"
     deck.write_text("channel_cal: calibration at nominal supply and 27 C\n" + circuit(here) + "\n".join(lines) + "\n")
     return deck
-
-
-def _ac(datafile: str, points: int, start: float, stop: float) -> list[str]:
-    return [f"ac lin {points} {start:.6g} {stop:.6g}", "let vo = v(outp) - v(outn)",
-            f"wrdata {datafile} vo", "destroy all"]
 
 
 def measurements(values: np.ndarray) -> dict[int, cal.Measurement]:
@@ -80,7 +67,7 @@ def judging_deck(here: dict, folder: Path, tables: dict[int, cal.Solution]) -> P
     for high in RANGES:
         for entry in tables[high].entries:
             lines += alter_code(entry.i_code, entry.i_pol, entry.q_code, entry.q_pol, high, level)
-            lines += _ac("judge.dat", JUDGE_POINTS, JUDGE_START, JUDGE_STOP)
+            lines += ac_lines("judge.dat", JUDGE_POINTS, JUDGE_START, JUDGE_STOP)
     for entry in tables[1].entries:
         lines += alter_code(entry.i_code, entry.i_pol, entry.q_code, entry.q_pol, 1, level)
         lines += ["noise v(outp,outn) vrf lin 1 24.1g 24.1g", "wrdata noise.dat inoise_spectrum", "destroy all"]

@@ -95,6 +95,26 @@ def alter_code(i_code: int, i_pol: int, q_code: int, q_pol: int, high: int, leve
     return [f"alter v{name} dc={level if value else 0}" for name, value in values.items()]
 
 
+def measurement_settings(codes) -> list[tuple[int, int, int, int, int]]:
+    """(range, i_code, i_pol, q_code, q_pol) of the calibration measurement, in the order it is read:
+    each range, each vector alone at each polarity and code, then the zero vector at four polarities."""
+    settings = []
+    for high in (0, 1):
+        for vector in range(2):
+            for polarity in range(2):
+                for code in codes:
+                    settings.append((high, code, polarity, 0, 0) if vector == 0 else (high, 0, 0, code, polarity))
+        for i_pol in range(2):
+            for q_pol in range(2):
+                settings.append((high, 0, i_pol, 0, q_pol))
+    return settings
+
+
+def ac_lines(datafile: str, points: int, start: float, stop: float) -> list[str]:
+    return [f"ac lin {points} {start:.6g} {stop:.6g}", "let vo = v(outp) - v(outn)",
+            f"wrdata {datafile} vo", "destroy all"]
+
+
 def run_ngspice(deck: Path, log: Path, timeout: float = 600) -> str:
     """Run one deck in batch mode; any ngspice error is a failed bench."""
     try:

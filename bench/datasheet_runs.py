@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from channel_cal import calibrate, nominal_check, set_conditions  # noqa: E402
-from channel_common import (CAL_FREQUENCIES, NOMINAL, BenchError, alter_code, circuit, corner,  # noqa: E402
-                            read_complex, report, run_ngspice, spiceinit)
+from channel_common import (CAL_FREQUENCIES, NOMINAL, BenchError, ac_lines, alter_code, circuit,  # noqa: E402
+                            corner, measurement_settings, read_complex, report, run_ngspice, spiceinit)
 from tamebeam import cal, measure  # noqa: E402
 
 SWEEP_POINTS = 81
@@ -79,19 +79,9 @@ def vectors(here: dict, folder: Path) -> int:
     set_conditions(lines, NOMINAL)
     nominal_check(lines, NOMINAL["vdd_lv"])
     level = NOMINAL["vdd_lv"]
-    for high in RANGES:
-        for vector in range(2):
-            for polarity in range(2):
-                for code in codes:
-                    setting = (code, polarity, 0, 0) if vector == 0 else (0, 0, code, polarity)
-                    lines += alter_code(*setting, high, level)
-                    lines += [f"ac lin 3 {CAL_FREQUENCIES[0]:.6g} {CAL_FREQUENCIES[-1]:.6g}",
-                              "let vo = v(outp) - v(outn)", "wrdata vectors.dat vo", "destroy all"]
-        for i_pol in range(2):
-            for q_pol in range(2):
-                lines += alter_code(0, i_pol, 0, q_pol, high, level)
-                lines += [f"ac lin 3 {CAL_FREQUENCIES[0]:.6g} {CAL_FREQUENCIES[-1]:.6g}",
-                          "let vo = v(outp) - v(outn)", "wrdata vectors.dat vo", "destroy all"]
+    for high, *setting in measurement_settings(codes):
+        lines += alter_code(*setting, high, level)
+        lines += ac_lines("vectors.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
     lines += [".endc", ".end"]
     deck = folder / "vectors.sp"
     deck.write_text("vector record: every code of each vector at nominal\n" + circuit(here)

@@ -13,9 +13,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from channel_cal import _ac, checks, measurements, nominal_check, set_conditions  # noqa: E402
-from channel_common import (BITS, CAL_FREQUENCIES, NOMINAL, ROOT, BenchError, alter_code, circuit,  # noqa: E402
-                            corner, read_complex, report, run_ngspice, spiceinit)
+from channel_cal import checks, measurements, nominal_check, set_conditions  # noqa: E402
+from channel_common import (BITS, CAL_FREQUENCIES, NOMINAL, ROOT, BenchError, ac_lines, alter_code,  # noqa: E402
+                            circuit, corner, measurement_settings, read_complex, report, run_ngspice,
+                            spiceinit)
 from tamebeam import cal, measure, model  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "tamebeam_channel.osdi"
@@ -214,17 +215,9 @@ def model_calibration_deck(folder: Path, card: str) -> Path:
     level = NOMINAL["vdd_lv"]
     lines = [".control", "set appendwrite", "set wr_singlescale"]
     set_conditions(lines, NOMINAL)
-    for high in (0, 1):
-        for vector in range(2):
-            for polarity in range(2):
-                for code in cal.CODES:
-                    codes = (code, polarity, 0, 0) if vector == 0 else (0, 0, code, polarity)
-                    lines += alter_code(*codes, high, level)
-                    lines += _ac("model_cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
-        for i_pol in range(2):
-            for q_pol in range(2):
-                lines += alter_code(0, i_pol, 0, q_pol, high, level)
-                lines += _ac("model_cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
+    for high, *codes in measurement_settings(cal.CODES):
+        lines += alter_code(*codes, high, level)
+        lines += ac_lines("model_cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
     lines += [".endc", ".end"]
     deck = folder / "model_cal.sp"
     deck.write_text("model_check: calibration of the model at 27 C\n" + model_circuit(card) + "\n".join(lines) + "\n")
@@ -242,7 +235,7 @@ def states_deck(folder: Path, name: str, text: str, runs: list, points: int, sta
         set_conditions(lines, conditions)
         for entry in solution.entries:
             lines += alter_code(entry.i_code, entry.i_pol, entry.q_code, entry.q_pol, high, conditions["vdd_lv"])
-            lines += _ac(f"{name}.dat", points, start, stop)
+            lines += ac_lines(f"{name}.dat", points, start, stop)
     lines += [".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text(f"model_check: {name}\n" + text + "\n".join(lines) + "\n")

@@ -5,28 +5,19 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from channel_common import measurement_settings  # noqa: E402
 from tamebeam import cal  # noqa: E402
 from tamebeam.sensitivity import COLUMNS  # noqa: E402
 
 FREQUENCIES = 3
 
 
-def settings():
-    for high in (0, 1):
-        for vector in range(2):
-            for polarity in range(2):
-                for code in range(1, cal.FULL_CODE + 1):
-                    yield (high, code, polarity, 0, 0) if vector == 0 else (high, 0, 0, code, polarity)
-        for i_pol in range(2):
-            for q_pol in range(2):
-                yield high, 0, i_pol, 0, q_pol
-
-
 def main(run: str, output: str) -> int:
     data = np.loadtxt(Path(run) / "vectors.dat", ndmin=2)
-    rows = list(settings())
+    rows = measurement_settings(range(1, cal.FULL_CODE + 1))
     if data.shape != (len(rows) * FREQUENCIES, 3):
         print(f"vectors.dat: shape {data.shape}, expected {(len(rows) * FREQUENCIES, 3)}", file=sys.stderr)
         return 1

@@ -40,10 +40,10 @@ def thermal_voltage(temp_c: float) -> float:
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 
 
-def _complex_array(values, name: str, length: int | None = None) -> np.ndarray:
+def _array(values, name: str, kind, length: int | None = None) -> np.ndarray:
     if values is None:
         raise ModelError(f"{name}: no data")
-    array = np.asarray(values, dtype=complex)
+    array = np.asarray(values, dtype=kind)
     if array.ndim != 1 or array.size == 0:
         raise ModelError(f"{name}: expected a flat non-empty list, got shape {array.shape}")
     if length is not None and array.size != length:
@@ -51,19 +51,14 @@ def _complex_array(values, name: str, length: int | None = None) -> np.ndarray:
     if not np.all(np.isfinite(array)):
         raise ModelError(f"{name}: values are missing or not finite")
     return array
+
+
+def _complex_array(values, name: str, length: int | None = None) -> np.ndarray:
+    return _array(values, name, complex, length)
 
 
 def _real_array(values, name: str, length: int | None = None) -> np.ndarray:
-    if values is None:
-        raise ModelError(f"{name}: no data")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size == 0:
-        raise ModelError(f"{name}: expected a flat non-empty list, got shape {array.shape}")
-    if length is not None and array.size != length:
-        raise ModelError(f"{name}: expected {length} values, got {array.size}")
-    if not np.all(np.isfinite(array)):
-        raise ModelError(f"{name}: values are missing or not finite")
-    return array
+    return _array(values, name, float, length)
 
 
 # stage: complex gain at F_REF realised as re + im * s / w_ref, then one pole
