@@ -22,26 +22,28 @@ Block diagram
 
 ::
 
-          IBIAS  IREF
-            |     |
-          [bias]--+------- VBN (RF mirror bus, beta-helper) ---------+
-            |VGDAC                                                    |
- RFIN --[lna]--RFOUT--+--[A1]---------------EF--VI--+                 |
-         |  RANGE     |                             |--[modulator]--[outbuf]--OUTP/OUTN
-        (Q1 CB,       +--[A2]--[A3 pole]----EF--VQ--+   |      |         (next stage)
-         Q2/Q3 cascode)    [vecgen]                   TAILI  TAILQ  IPOL QPOL
-                                                      [dac5] [dac5]
-                              range, state[3:0] -> [decoder] -> I0..I4, Q0..Q4, IPOL, QPOL
+             IBIAS  IREF
+               |     |
+             [bias]--+------- VBN (RF mirror bus, beta-helper) ---------+
+               |VGDAC                                                    |
+    RFIN --[lna]--RFOUT--+--[A1]---------------EF--VI--+                 |
+            |  RANGE     |                             |--[modulator]--[outbuf]--OUTP/OUTN
+           (Q1 CB,       +--[A2]--[A3 pole]----EF--VQ--+   |      |         (next stage)
+            Q2/Q3 cascode)    [vecgen]                   TAILI  TAILQ  IPOL QPOL
+                                                         [dac5] [dac5]
+                                 range, state[3:0] -> [decoder] -> I0..I4, Q0..Q4, IPOL, QPOL
 
-| Block | Function |
-|---|---|
-| lna | common-base HBT input (Q1, ten units) matched to 50 Ohm, then a Q2/Q3 cascode. RANGE cuts the cascode's current for the low range and leaves Q1 alone, so the match holds in both ranges |
-| vecgen | A1 turns the signal differential, A2 does the same and A3 adds a pole that turns its vector about 100 deg from A1's. Emitter followers drive the modulator |
-| modulator | two Gilbert cells, one for each vector, with their tails from the DACs and their signs from IPOL and QPOL, summed on shared 100 Ohm loads with 200 pH shunt-peaking coils |
-| outbuf | differential emitter follower into the next stage |
-| dac5 (two) | 5-bit binary-weighted sg13_lv current DAC, 2.0 mA full scale at 27 C, with an always-on keep-alive unit |
-| bias | mirrors the two reference currents onto the RF bias bus VBN (through a beta-helper) and the DAC gate line VGDAC |
-| decoder | holds the calibration table and drives the DAC bits and polarities for the selected range and state |
+==========  ========================================================================================================================================================================================
+Block       Function
+==========  ========================================================================================================================================================================================
+lna         common-base HBT input (Q1, ten units) matched to 50 Ohm, then a Q2/Q3 cascode. RANGE cuts the cascode's current for the low range and leaves Q1 alone, so the match holds in both ranges
+vecgen      A1 turns the signal differential, A2 does the same and A3 adds a pole that turns its vector about 100 deg from A1's. Emitter followers drive the modulator
+modulator   two Gilbert cells, one for each vector, with their tails from the DACs and their signs from IPOL and QPOL, summed on shared 100 Ohm loads with 200 pH shunt-peaking coils
+outbuf      differential emitter follower into the next stage
+dac5 (two)  5-bit binary-weighted sg13_lv current DAC, 2.0 mA full scale at 27 C, with an always-on keep-alive unit
+bias        mirrors the two reference currents onto the RF bias bus VBN (through a beta-helper) and the DAC gate line VGDAC
+decoder     holds the calibration table and drives the DAC bits and polarities for the selected range and state
+==========  ========================================================================================================================================================================================
 
 Coils (the lna's and the modulator's two peaking coils) are lumped models of Q 15, because the
 kit has no inductor model. The drawn modulator excludes its two coils.
@@ -51,18 +53,20 @@ Pins
 
 The analog channel is ``tamebeam_channel`` in ``spice/tamebeam_channel.spice``.
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| RFIN | in | 0 V DC, through the input coil to GND | antenna input, 50 Ohm |
-| OUTP, OUTN | out | about 1.3 to 1.8 V DC | differential output into the next stage's input (400 fF coupling into a common-emitter stage on the benches) |
-| RANGE | in | 0 or VDD | VDD selects the high range |
-| I0..I4, Q0..Q4 | in | 0 or VDD | DAC codes of the I and Q vectors, bit 0 the LSB |
-| IPOL, QPOL | in | 0 or VDD | VDD inverts the vector |
-| IBIAS | in | current from VCC, 20 uA PTAT (at 27 C); the pin sits at 1.84 to 2.05 V | RF bias reference |
-| IREF | in | current from VDD, 20 uA PTAT (at 27 C); the pin sits at 0.36 to 0.46 V | DAC reference |
-| VCC | supply | 2.5 V | RF blocks and bias |
-| VDD | supply | 1.2 V | DACs and logic |
-| GND | supply | 0 V | |
+==============  =========  ======================================================================  ============================================================================================================
+Pin             Direction  Level                                                                   Function
+==============  =========  ======================================================================  ============================================================================================================
+RFIN            in         0 V DC, through the input coil to GND                                   antenna input, 50 Ohm
+OUTP, OUTN      out        about 1.3 to 1.8 V DC                                                   differential output into the next stage's input (400 fF coupling into a common-emitter stage on the benches)
+RANGE           in         0 or VDD                                                                VDD selects the high range
+I0..I4, Q0..Q4  in         0 or VDD                                                                DAC codes of the I and Q vectors, bit 0 the LSB
+IPOL, QPOL      in         0 or VDD                                                                VDD inverts the vector
+IBIAS           in         current from VCC, 20 uA PTAT (at 27 C); the pin sits at 1.84 to 2.05 V  RF bias reference
+IREF            in         current from VDD, 20 uA PTAT (at 27 C); the pin sits at 0.36 to 0.46 V  DAC reference
+VCC             supply     2.5 V                                                                   RF blocks and bias
+VDD             supply     1.2 V                                                                   DACs and logic
+GND             supply     0 V
+==============  =========  ======================================================================  ============================================================================================================
 
 RANGE, the DAC bits and the polarity inputs each enter through 20 kOhm of rppd, which slows the
 logic edges that reach the analog cells. They are driven by the decoder through the kit's
@@ -73,39 +77,46 @@ range, ``signoff sim signoff/tamebeam.toml power --corner tt,ss_hot,ss_cold,ff_c
 IBIAS pin is the gate of an hv NMOS follower above VBN, so a real reference must work with a
 third of a volt at slow silicon.
 
-| Corner | V(IBIAS) | headroom to VCC | V(IREF) | headroom to VDD |
-|---|---|---|---|---|
-| tt (2.5 V, 27 C) | 1.92 V | 0.58 V | 0.40 V | 0.80 V |
-| ss_hot (2.375 V, 105 C) | 2.05 V | 0.32 V | 0.46 V | 0.68 V |
-| ss_cold (2.375 V, -40 C) | 2.04 V | 0.33 V | 0.45 V | 0.69 V |
-| ff_cold (2.625 V, -40 C) | 1.84 V | 0.79 V | 0.36 V | 0.90 V |
+========================  ========  ===============  =======  ===============
+Corner                    V(IBIAS)  headroom to VCC  V(IREF)  headroom to VDD
+========================  ========  ===============  =======  ===============
+tt (2.5 V, 27 C)          1.92 V    0.58 V           0.40 V   0.80 V
+ss_hot (2.375 V, 105 C)   2.05 V    0.32 V           0.46 V   0.68 V
+ss_cold (2.375 V, -40 C)  2.04 V    0.33 V           0.45 V   0.69 V
+ff_cold (2.625 V, -40 C)  1.84 V    0.79 V           0.36 V   0.90 V
+========================  ========  ===============  =======  ===============
 
 Decoder (``rtl/decoder.sv``):
 
-| Port | Width | Function |
-|---|---|---|
-| clk | 1 | 100 MHz clock |
-| rst_n | 1 | asynchronous reset, low; clears the table and mutes the outputs (all codes 0) |
-| range, state | 1, 4 | range (1 is high) and phase state |
-| load_en, load_addr, load_data | 1, 5, 12 | table write port, address {range, state} |
-| range_o, i_code, i_pol, q_code, q_pol | 1, 5, 1, 5, 1 | to RANGE, I0..I4, IPOL, Q0..Q4, QPOL |
+=====================================  =============  =============================================================================
+Port                                   Width          Function
+=====================================  =============  =============================================================================
+clk                                    1              100 MHz clock
+rst_n                                  1              asynchronous reset, low; clears the table and mutes the outputs (all codes 0)
+range, state                           1, 4           range (1 is high) and phase state
+load_en, load_addr, load_data          1, 5, 12       table write port, address {range, state}
+range_o, i_code, i_pol, q_code, q_pol  1, 5, 1, 5, 1  to RANGE, I0..I4, IPOL, Q0..Q4, QPOL
+=====================================  =============  =============================================================================
 
 A table word is {q_pol, q_code[4:0], i_pol, i_code[4:0]}. The decoder registers the addressed
 word onto its outputs every clock, so a new range or state reaches the DACs one clock after it is
 sampled, and each modulator tail settles within 1 % in 1.7 to 2.1 ns after that edge
-(decoder_cosim, all four corners).
+(decoder_cosim, all four corners). After the OpenROAD flow the decoder is 1698 cells on
+37,620 um2 (clock tree and repair buffers included, fillers left out).
 
 Operating conditions
 --------------------
 
-| Parameter | Min | Typ | Max |
-|---|---|---|---|
-| VCC | 2.375 V | 2.5 V | 2.625 V |
-| VDD | 1.14 V | 1.2 V | 1.26 V |
-| Temperature | -40 C | 27 C | 105 C |
-| IBIAS, IREF | | 20 uA x T / 300.15 K | |
-| Frequency | 24.0 GHz | 24.125 GHz | 24.25 GHz |
-| Input level, survived | | | -15 dBm (low range), -30 dBm (high range) |
+=====================  ========  ====================  =========================================
+Parameter              Min       Typ                   Max
+=====================  ========  ====================  =========================================
+VCC                    2.375 V   2.5 V                 2.625 V
+VDD                    1.14 V    1.2 V                 1.26 V
+Temperature            -40 C     27 C                  105 C
+IBIAS, IREF                      20 uA x T / 300.15 K
+Frequency              24.0 GHz  24.125 GHz            24.25 GHz
+Input level, survived                                  -15 dBm (low range), -30 dBm (high range)
+=====================  ========  ====================  =========================================
 
 Within these conditions no HBT sees more than 1.5 V collector to emitter and no sg13_lv device
 more than 1.32 V, at power-up (VCC up before the references), at codes 0 and 31 and with the
@@ -142,10 +153,41 @@ Performance
 
 Figures over the four corners of the specification (tt; ss at 2.375 V and 105 C; ss at 2.375 V
 and -40 C; ff at 2.625 V and -40 C). Gain is the differential voltage gain into the next stage's
-input per volt of available source voltage, not S21. The channel rows come from one run of
-``signoff run signoff/tamebeam.toml`` on the extracted core.
+input per volt of available source voltage, not S21. Every row below comes from one run of
+``signoff run signoff/tamebeam.toml`` (inside ``make signoff`` on 2026-12-20), in which the
+channel benches simulate the extracted core. The model rows come from model_check in the same
+run, and the decoder rows from its Icarus testbench and OpenROAD flow.
 
-RESULTS_TABLE
+==================================================================  ===================  =====================  ========================  ========================
+Figure                                                              Limit                Result                 Run, worst corner         Source
+==================================================================  ===================  =====================  ========================  ========================
+Gain, high range, 24.1 GHz, mean of 16 states                       at least 10 dB       17.0 to 24.6 dB        channel_cal, ss_hot       extracted core
+Range step (high less low)                                          6 to 10 dB           6.9 to 8.4 dB          channel_cal, ss_hot       extracted core
+Noise figure, high range, worst state                               at most 8 dB         3.2 to 6.9 dB          channel_cal, ss_hot       extracted core
+Noise figure, 6 mismatch samples at ss_hot                          at most 8 dB         6.73 to 7.21 dB        channel_cal, ss_hot       extracted core
+RMS phase error, 24.0 to 24.25 GHz, both ranges                     at most 6 deg        0.45 to 1.76 deg       channel_cal, ss_hot       extracted core
+RMS gain error, 24.0 to 24.25 GHz, both ranges                      at most 1 dB         0.09 to 0.20 dB        channel_cal, ss_hot       extracted core
+RMS phase error, 6 mismatch samples at -40 and 105 C                at most 6 deg        1.02 to 1.32 deg       channel_cal, tt at -40 C  extracted core
+RMS gain error, 6 mismatch samples at -40 and 105 C                 at most 1 dB         0.10 to 0.19 dB        channel_cal, tt at 105 C  extracted core
+S11, 23 to 25 GHz, both ranges                                      at most -10 dB       -17.9 to -13.8 dB      channel_sp, ff_cold       extracted core
+Power, high range, every bit set                                    at most 85 mW at tt  71.1 mW                power, tt                 extracted core
+Largest HBT collector-emitter voltage                               at most 1.5 V        1.29 to 1.43 V         stress, ff_cold           extracted core
+The same at ff, 105 C and 2.625 V                                   at most 1.5 V        1.46 V                 stress, ff_cold at 105 C  extracted core
+Largest sg13_lv terminal voltage                                    at most 1.32 V       1.16 to 1.27 V         stress, ff_cold           extracted core
+Beta-helper phase margin                                            at least 45 deg      79.3 to 81.8 deg       bias_loop, ff_cold        extracted core
+Quadrant states in transient, rms phase error                       at most 6 deg at tt  0.08 deg               channel_tran, tt          extracted core
+Quadrant states in transient, gain                                  at least 10 dB       16.6 to 23.0 dB        channel_tran, ss_hot      extracted core
+Model against transistors, largest state phase difference           at most 3 deg        0.43 to 0.51 deg       model_check, ss_cold      model and extracted core
+RMS phase error over -40 to 105 C and 2.375 to 2.625 V, 27 C table  at most 6 deg        1.09 to 1.39 deg       model_check, ff_cold      model
+Rollett factor, 1 to 60 GHz (shown)                                 above 1              above 2.8e9            channel_sp, ss_hot        extracted core
+Tail settling after a code change (shown)                           within 20 ns         1.7 to 2.1 ns          decoder_cosim, ss_hot     extracted core
+RMS phase error at tt (stretch)                                     at most 3 deg        0.45 deg               channel_cal, tt           extracted core
+Low-range IIP3 at tt (stretch)                                      at least -8 dBm      -24.2 dBm, missed      iip3, tt                  extracted core
+Decoder testbench, failures of its checks                           0 of at least 512    0 of 891               decoder_tb                RTL in Icarus
+Decoder outputs unknown after reset                                 0                    0                      decoder_tb                RTL in Icarus
+Decoder routing and antenna violations                              0                    0                      decoder_flow              OpenROAD flow
+Decoder worst slack, slow and fast, 5 % derate, 100 MHz             at least 0 ns        +0.19 ns (hold, fast)  decoder_flow              OpenROAD flow
+==================================================================  ===================  =====================  ========================  ========================
 
 Curves
 ------
@@ -175,15 +217,28 @@ and judged at each temperature with that table (``make temperature-sweep``: ``si
 signoff/tamebeam.toml channel_cal --corner tt --at temp=-40,-10,27,60,105``). Phase and gain
 errors are the worst over 24.0 to 24.25 GHz and both ranges.
 
-| Temperature | Gain, high range | Range step | Noise figure | RMS phase error | RMS gain error |
-|---|---|---|---|---|---|
-| -40 C | 22.5 dB | 7.9 dB | 3.8 dB | 0.89 deg | 0.11 dB |
-| -10 C | 22.2 dB | 7.9 dB | 4.2 dB | 0.65 deg | 0.08 dB |
-| 27 C | 21.7 dB | 8.0 dB | 4.7 dB | 0.45 deg | 0.09 dB |
-| 60 C | 21.3 dB | 8.0 dB | 5.1 dB | 0.62 deg | 0.12 dB |
-| 105 C | 20.7 dB | 8.0 dB | 5.7 dB | 1.02 deg | 0.17 dB |
+===========  ================  ==========  ============  ===============  ==============
+Temperature  Gain, high range  Range step  Noise figure  RMS phase error  RMS gain error
+===========  ================  ==========  ============  ===============  ==============
+-40 C        22.5 dB           7.9 dB      3.8 dB        0.89 deg         0.11 dB
+-10 C        22.2 dB           7.9 dB      4.2 dB        0.65 deg         0.08 dB
+27 C         21.7 dB           8.0 dB      4.7 dB        0.45 deg         0.09 dB
+60 C         21.3 dB           8.0 dB      5.1 dB        0.62 deg         0.12 dB
+105 C        20.7 dB           8.0 dB      5.7 dB        1.02 deg         0.17 dB
+===========  ================  ==========  ============  ===============  ==============
 
-MODEL_SWEEP
+The Verilog-A model of the channel (``model/tamebeam_channel.va``) carries the longer sweeps.
+Its parameters come from block simulations of the channel at tt, and it was swept from -40 to
+105 C and 2.375 to 2.625 V with the table that the calibration fits on the model at 27 C and
+2.5 V (``make model-sweep``, recorded in ``doc/model_sweep.rst``). The worst rms phase error is
+1.11 deg (-40 C, 2.625 V) and the worst rms gain error 0.18 dB (105 C, 2.375 V). At -40 and
+105 C and 2.5 V the model reads 0.99 and 0.90 deg where the transistors above read 0.89 and
+1.02 deg.
+
+.. image:: plots/model_sweep.png
+
+RMS phase and gain error against temperature at five supplies, from the model (drawn by
+``doc/plots/model_sweep.py`` from ``doc/model_sweep.csv``).
 
 Calibration with measurement noise
 ----------------------------------
@@ -197,12 +252,14 @@ range from that record, multiplies each reading by a gain error and turns it by 
 at the three calibration frequencies. The figures are the worst over both ranges and
 frequencies, as mean and worst of the 50 trials. No trial was refused.
 
-| Measurement noise (1 sigma) | RMS phase error, mean / worst | RMS gain error, mean / worst |
-|---|---|---|
-| none | 0.43 deg | 0.095 dB |
-| 0.05 dB, 0.3 deg | 0.81 / 1.25 deg | 0.110 / 0.140 dB |
-| 0.1 dB, 1 deg | 1.14 / 1.68 deg | 0.149 / 0.212 dB |
-| 0.2 dB, 2 deg | 1.91 / 2.58 deg | 0.230 / 0.328 dB |
+===========================  =============================  ============================
+Measurement noise (1 sigma)  RMS phase error, mean / worst  RMS gain error, mean / worst
+===========================  =============================  ============================
+none                         0.43 deg                       0.095 dB
+0.05 dB, 0.3 deg             0.81 / 1.25 deg                0.110 / 0.140 dB
+0.1 dB, 1 deg                1.14 / 1.68 deg                0.149 / 0.212 dB
+0.2 dB, 2 deg                1.91 / 2.58 deg                0.230 / 0.328 dB
+===========================  =============================  ============================
 
 A tester with 0.2 dB and 2 deg of noise still leaves the typical channel well inside 6 deg and
 1 dB. The study judges states by superposition of the recorded vectors, as the calibration
@@ -217,10 +274,12 @@ vecgen and modulator are drawn by KLayout scripts (``layout/vecgen.py``,
 ``signoff/modulator.toml`` runs the kit's DRC deck and an LVS against the schematic, extracts
 the capacitance with Magic and simulates the extracted cell at the four corners.
 
-| Cell | Area | Wiring capacitance | DRC, LVS | Row on the extracted cell |
-|---|---|---|---|---|
-| vecgen | 41,776 um2 (384 x 109 um) | 899 fF | 0 errors, match | vector angle 85 to 115 deg: 91.3 to 101.6 deg |
-| modulator (without its two coils) | 23,965 um2 (253 x 95 um) | 857 fF | 0 errors, match | full-scale gain at least 4 dB: 4.84 to 6.73 dB |
+=================================  =========================  ==================  ===============  ==============================================
+Cell                               Area                       Wiring capacitance  DRC, LVS         Row on the extracted cell
+=================================  =========================  ==================  ===============  ==============================================
+vecgen                             41,776 um2 (384 x 109 um)  899 fF              0 errors, match  vector angle 85 to 115 deg: 91.3 to 101.6 deg
+modulator (without its two coils)  23,965 um2 (253 x 95 um)   857 fF              0 errors, match  full-scale gain at least 4 dB: 4.84 to 6.73 dB
+=================================  =========================  ==================  ===============  ==============================================
 
 .. image:: plots/vecgen.png
 

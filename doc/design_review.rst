@@ -139,14 +139,22 @@ names another bench. A corner range means the worst and best of tt, ss_hot, ss_c
        resistor with width and length swapped. Q1 then runs at about 20 mA in saturation.
      - The ``[[fault]]`` of signoff/tamebeam.toml, caught by the s11 row at every corner
        (``signoff run``, faults check passed). A hand run of the patched netlist read S11 of
-       -2.8 dB at tt and -4.3 dB at ss_hot. The model's fault comes with the model, which is not
-       built yet and is on the pending list.
+       -2.8 dB at tt and -4.3 dB at ss_hot. The model's fault, in dac5, is under L3.
    * - L3
      - model_check absorbs a fault that only moves a parameter at 27 C.
      - serious
-     - The model's fault is to move the circuit over temperature or in a loading the model leaves
-       out. Not built yet: the model, model_check and this fault are on the pending list.
-     - None yet (pending).
+     - The model's fault moves the circuit over temperature. The DAC's MSB output switch is drawn
+       3.2 um wide instead of 32 um (tests/faults/dac5_msb_switch_narrow.patch), so bit 4
+       delivers 75 % of its weight at tt and 27 C, 59 % at 105 C and 50 % at ss and 105 C. The
+       model takes the weights with their slopes from the DAC deck and follows the circuit
+       (phase_diff_deg 0.40 to 0.62 deg), and the 27 C table no longer holds over temperature.
+       Two weaker slips were tried first and are in the design notes: the bias reference's
+       resistor in rhigh at its 27 C value (phase_rms_sweep_deg 3.45 to 3.52 deg) and a DAC held
+       constant over temperature (about 2.2 deg), both under the 6 deg limit.
+     - model_check on a patched copy: phase_rms_sweep_deg 8.67 deg at ss_hot and ss_cold (1.09 deg
+       without the slip), so phase_error_sweep fails there; tt and ff_cold read 2.33 and 2.27 deg.
+       In the faults check of ``make signoff`` the ``[[fault]]`` entry failed phase_error_sweep
+       at 8.67 deg (ss_hot), with two of the four corners outside the limit.
    * - L4
      - The modulator's peaking coils and the wire estimates between blocks would be neither drawn
        nor estimated once the cells are extracted.
@@ -165,8 +173,8 @@ names another bench. A corner range means the worst and best of tt, ss_hot, ss_c
        the channel by 2.5 times, and three causes were removed (MOS fingers, a tight reltol in
        stress, and the extraction's floating resistor-body nets, now shunted by rshunt=1e12). The
        decoder's flow makes its routing tracks on the cells' grid with a layer adjustment of
-       0.3, and ran in 552 s alone on 2 cores (``signoff sim`` of decoder_flow), within its budget of 15
-       minutes.
+       0.3, and ran in 552 s alone on 2 cores (``signoff sim`` of decoder_flow) and in 533 s
+       inside the whole check, within its budget of 15 minutes.
      - Run times in the table below. channel_cal, stress, channel_tran and decoder_cosim still
        run over their per-run budgets on a fully loaded machine; the whole check stays under the
        30-minute aim.
@@ -174,10 +182,13 @@ names another bench. A corner range means the worst and best of tt, ss_hot, ss_c
 Run times
 ---------
 
-Each bench run against its budget, in wall-clock seconds of the longest run, from two full
-sign-off runs on 8 cores with every run sharing the machine: the first cut on the schematic, and
-the channel with vecgen and modulator extracted (``signoff run signoff/tamebeam.toml``, after the
-fixes of L5). The budgets are those set for the extracted core.
+Each bench run against its budget, in wall-clock seconds of the longest run, from three full
+sign-off runs on 8 cores with every run sharing the machine: the first cut on the schematic, the
+channel with vecgen and modulator extracted (``signoff run signoff/tamebeam.toml``, after the
+fixes of L5), and the whole check with the model and the decoder's testbench and flow (``make
+signoff`` in the work tree, the three configurations side by side). The last column's times are
+read from the run folders (first file written to last file written). The budgets are those set
+for the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -186,46 +197,73 @@ fixes of L5). The budgets are those set for the extracted core.
      - Runs
      - First cut, schematic
      - Extracted core
+     - With model and flow
      - Budget
    * - channel_cal
      - 4 corners and 18 mismatch runs
      - 102 s
      - 288 s (ss_hot sample), 172 s at tt
+     - 328 s
      - 180 s
    * - channel_tran
      - 4 corners
      - 201 s
      - 419 s
+     - 489 s
      - 360 s
    * - stress
      - 4 corners, 2 at 2.625 V, 1 at ff and 105 C
      - 85 s
      - 222 s
+     - 306 s
      - 180 s
    * - decoder_cosim
      - 4 corners
      - 50 s
      - 127 s
+     - 143 s
      - 90 s
+   * - model_check
+     - 4 corners
+     - not built
+     - not built
+     - 104 s
+     - 150 s
+   * - decoder_tb
+     - once
+     - not built
+     - not built
+     - 1 s
+     - 30 s
+   * - decoder_flow
+     - once
+     - not built
+     - not built
+     - 533 s
+     - 900 s
    * - iip3
      - tt
      - 24 s
      - 53 s
+     - 67 s
      - 60 s
    * - channel_sp
      - 4 corners
      - 10 s
      - 16 s
+     - 24 s
      - 60 s
    * - bias_loop
      - 4 corners
      - 4 s
      - 9 s
+     - 8 s
      - 60 s
    * - power
      - tt
      - 2 s
      - 7 s
+     - 9 s
      - 60 s
 
 The runs over budget share the machine with seven others. With three runs on the machine, one
@@ -235,4 +273,7 @@ drawn core the spec check of
 ``signoff run signoff/tamebeam.toml`` took 1074 s of wall-clock time, and the faults check 24 s.
 ``.ci/run`` on a clean clone with an empty HOME spent 1302 s in ``make check``, with the three
 configurations side by side (the channel's spec check 1258 s), against an aim of 30 minutes and a
-limit of 120.
+limit of 120. With the model, the decoder's testbench and flow and the two new faults, ``make
+signoff`` took 1660 s in the work tree: the channel's spec check 1476 s and its faults check 182 s
+(model_check at four corners for the model's fault). The flow starts with the other benches and
+runs beside them, so it is not on the critical path. CICHECK

@@ -81,6 +81,8 @@ Gain is the differential voltage gain into the next stage's input, not S21.
 | Beta-helper phase margin | at least 45 deg | 79.3 to 81.8 deg | bias_loop, ff_cold | extracted core |
 | Transient through the quadrant states, RMS phase error | at most 6 deg (tt) | 0.08 deg | channel_tran, tt | extracted core |
 | Transient through the quadrant states, gain | at least 10 dB | 16.6 to 23.0 dB | channel_tran, ss_hot | extracted core |
+| Model against transistors, largest state phase difference at 24.1 GHz | at most 3 deg | 0.43 to 0.51 deg | model_check, ss_cold | model and extracted core |
+| RMS phase error over -40 to 105 C and 2.375 to 2.625 V with the 27 C table | at most 6 deg | 1.09 to 1.39 deg | model_check, ff_cold | model |
 | Rollett factor, 1 to 60 GHz (shown) | above 1 | above 2.8e9 | channel_sp, ss_hot | extracted core |
 | Tail settling after a code change, slower tail (shown) | within 20 ns | 1.7 to 2.1 ns | decoder_cosim, ss_hot | extracted core |
 | RMS phase error at tt (stretch) | at most 3 deg | 0.45 deg | channel_cal, tt | extracted core |
@@ -108,6 +110,16 @@ limits, and an analysis that shows the modulator's swing holds the channel under
 power, noise figure or the range step give way. The extracted vecgen's Q vector is 1.9 dB
 under its schematic, so the I/Q ratio runs from -0.9 dB to +2.4 dB over the corners, wider than
 the plan's 1 dB; the calibration absorbs it, and no row is missed.
+
+Four planted faults guard the checks. Each is a patch in `tests/faults/` that `signoff run`
+applies to a copy of the project, and each must make its row fail:
+
+| Patch | Slip | Caught by (faults check of `make signoff`) |
+|---|---|---|
+| `lna_replica_resistor_swapped` | the Q1 replica's emitter resistor with width and length swapped | s11, -1.9 dB at ff_cold |
+| `dac5_msb_switch_narrow` | the DAC's MSB output switch drawn 3.2 um wide instead of 32 um, so bit 4 loses weight as it warms | phase_error_sweep on the model, 8.67 deg at ss_hot |
+| `modulator_crossed_quad_bases` | the quad bases of one Gilbert cell crossed in the layout script | LVS of the modulator |
+| `decoder_address_swapped` | the decoder reads its table at {state, range} | decoder_bench, 682 failed checks |
 
 The block benches were also run once outside CI at six crossings of process, supply,
 temperature and passives that the locked corners leave out (`make crossings`, recorded in
