@@ -276,4 +276,4 @@ configurations side by side (the channel's spec check 1258 s), against an aim of
 limit of 120. With the model, the decoder's testbench and flow and the two new faults, ``make
 signoff`` took 1660 s in the work tree: the channel's spec check 1476 s and its faults check 182 s
 (model_check at four corners for the model's fault). The flow starts with the other benches and
-runs beside them, so it is not on the critical path. CICHECK
+runs beside them, so it is not on the critical path.
