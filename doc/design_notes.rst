@@ -446,6 +446,6 @@ A reference that loses its PTAT slope did not fail phase_error_sweep (model_chec
    then moved with A3's gm, but phase_rms_sweep_deg only rose from 1.1 deg to 3.45 deg (tt) and
    3.52 deg (ss_hot, ss_cold). The DAC currents reach both Gilbert cells alike, and the tt model with
    its DAC currents held constant over temperature read only 2.2 deg, because the phase against
-   code barely changes between the codes the states use. The planted fault is therefore a width slip on the MSB switch of dac5,
-   which makes the DAC's weights themselves move with temperature and supply (8.67 deg at ss_hot
-   and ss_cold).
+   code barely changes between the codes the states use. The planted fault is therefore a width
+   slip on the MSB switch of dac5, which makes the DAC's weights themselves move with temperature
+   and supply (8.67 deg at ss_hot and ss_cold).
