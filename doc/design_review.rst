@@ -276,7 +276,7 @@ configurations side by side (the channel's spec check 1258 s), against an aim of
 limit of 120. With the model, the decoder's testbench and flow and the two new faults, ``make
 signoff`` took 1660 s in the work tree: the channel's spec check 1476 s and its faults check 182 s
 (model_check at four corners for the model's fault). The flow starts with the other benches and
-runs beside them, so it is not on the critical path. ``.ci/run`` on a clean clone of that
-commit, with an empty HOME and nothing else in its environment but PATH, spent 1682 s in ``make
+runs beside them, so it is not on the critical path. ``.ci/run`` on a clean clone of
+that work (commit 0a8b0a5), with an empty HOME and nothing else in its environment but PATH, spent 1682 s in ``make
 check`` (28 minutes, the channel's spec check 1456 s and its faults check 186 s), and every
 configuration ended in SIGNOFF PASS with the same figures as the work tree.
