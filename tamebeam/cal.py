@@ -9,7 +9,10 @@ the radius of that circle are searched to minimise the worst state.
 
 from __future__ import annotations
 
+import argparse
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -22,6 +25,9 @@ STEP_DEG = 22.5
 POLARITY_TOLERANCE_DEG = 20.0
 ANGLE_RANGE_DEG = (60.0, 120.0)
 WORST_STATE_BOUND = 0.12
+
+# measurement record: one phasor a line, '#' starts a comment
+RECORD_COLUMNS = ("range", "i_code", "i_pol", "q_code", "q_pol", "frequency_hz", "real", "imag")
 
 # radius shares whose worst state is this close to the best count as equally good
 TIE_TOLERANCE = 0.003
@@ -244,3 +250,95 @@ def _best_offset(points: np.ndarray, radius: float) -> tuple[float, float]:
 def table_words(high: Solution, low: Solution) -> list[int]:
     """The decoder's 32 words, addressed by {range, state}: low range first (range = 0)."""
     return [entry.word() for entry in low.entries] + [entry.word() for entry in high.entries]
+
+
+def read_record(path: Path) -> dict[tuple[int, int, int, int, int], dict[float, complex]]:
+    """Every setting of a measurement record, (range, i_code, i_pol, q_code, q_pol), with its phasors."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CalibrationError(f"{path}: {error.strerror or error}") from None
+    settings: dict = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != len(RECORD_COLUMNS):
+            raise CalibrationError(f"{path}, line {number}: {len(fields)} fields, expected {len(RECORD_COLUMNS)} "
+                                   f"({' '.join(RECORD_COLUMNS)})")
+        try:
+            setting = tuple(int(field) for field in fields[:5])
+            frequency, real, imag = (float(field) for field in fields[5:])
+        except ValueError:
+            raise CalibrationError(f"{path}, line {number}: not a number where one is expected") from None
+        high, i_code, i_pol, q_code, q_pol = setting
+        if high not in (0, 1) or i_pol not in (0, 1) or q_pol not in (0, 1) \
+                or not 0 <= i_code <= FULL_CODE or not 0 <= q_code <= FULL_CODE:
+            raise CalibrationError(f"{path}, line {number}: range, codes or polarities out of range")
+        if not all(np.isfinite((frequency, real, imag))) or frequency <= 0:
+            raise CalibrationError(f"{path}, line {number}: frequency or phasor not finite")
+        phasors = settings.setdefault(setting, {})
+        if frequency in phasors:
+            raise CalibrationError(f"{path}, line {number}: a second reading of the same setting and frequency")
+        phasors[frequency] = complex(real, imag)
+    if not settings:
+        raise CalibrationError(f"{path}: no readings")
+    return settings
+
+
+def record_measurements(path: Path) -> dict[int, Measurement]:
+    """Both ranges' calibration measurements from a record; settings at other codes are left unused."""
+    settings = read_record(path)
+    frequencies = sorted(next(iter(settings.values())))
+    measurements = {}
+    for high in (0, 1):
+        def reading(i_code, i_pol, q_code, q_pol):
+            phasors = settings.get((high, i_code, i_pol, q_code, q_pol))
+            if phasors is None:
+                raise CalibrationError(f"{path}: no reading at range {high}, I code {i_code} polarity {i_pol}, "
+                                       f"Q code {q_code} polarity {q_pol}")
+            if sorted(phasors) != frequencies:
+                raise CalibrationError(f"{path}: range {high}, I {i_code}/{i_pol}, Q {q_code}/{q_pol} is read at "
+                                       f"other frequencies than the rest")
+            return [phasors[frequency] for frequency in frequencies]
+
+        vectors = np.array([[[reading(code, polarity, 0, 0) if vector == 0 else reading(0, 0, code, polarity)
+                              for code in CODES] for polarity in range(2)] for vector in range(2)])
+        zero = np.array([[reading(0, i_pol, 0, q_pol) for q_pol in range(2)] for i_pol in range(2)])
+        measurements[high] = Measurement(frequencies=np.array(frequencies), vectors=vectors, zero=zero)
+    return measurements
+
+
+def main(arguments: list[str] | None = None) -> int:
+    from tamebeam.table import format_table
+
+    parser = argparse.ArgumentParser(prog="python -m tamebeam.cal",
+                                     description="Solve the decoder table from a measurement record.")
+    parser.add_argument("record", type=Path, help="measurement record, columns " + " ".join(RECORD_COLUMNS))
+    parser.add_argument("-o", "--output", type=Path, default=Path("table.hex"),
+                        help="table file, 32 hex words in load order (default table.hex)")
+    options = parser.parse_args(arguments)
+    try:
+        solutions = solve_ranges(record_measurements(options.record))
+    except CalibrationError as error:
+        print(f"calibration refused: {error}", file=sys.stderr)
+        print("no table written", file=sys.stderr)
+        return 1
+
+    words = table_words(high=solutions[1], low=solutions[0])
+    try:
+        options.output.write_text("".join(f"{word:03x}\n" for word in words))
+    except OSError as error:
+        print(f"{options.output}: {error.strerror or error}", file=sys.stderr)
+        return 1
+    print(format_table(words), end="")
+    for high, name in ((0, "low"), (1, "high")):
+        print(f"{name} range: common phase {solutions[high].offset_deg:.1f} deg, "
+              f"worst state {solutions[high].worst_error:.3f} of the radius")
+    print(f"table written to {options.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,7 +16,7 @@ import numpy as np
 
 from tamebeam import cal, measure
 
-COLUMNS = ("range", "i_code", "i_pol", "q_code", "q_pol", "frequency_hz", "real", "imag")
+COLUMNS = cal.RECORD_COLUMNS
 LEVELS = ((0.05, 0.3), (0.1, 1.0), (0.2, 2.0))
 
 
@@ -35,32 +35,28 @@ class Record:
 
 def read_record(path: Path) -> dict[int, Record]:
     try:
-        data = np.loadtxt(path, ndmin=2, comments="#")
-    except ValueError as error:
-        raise RecordError(f"{path}: {error}") from None
-    if data.shape[1] != len(COLUMNS):
-        raise RecordError(f"{path}: {data.shape[1]} columns, expected {len(COLUMNS)}")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: values are not finite")
-    frequencies = np.unique(data[:, 5])
+        settings = cal.read_record(path)
+    except cal.CalibrationError as error:
+        raise RecordError(str(error)) from None
+    frequencies = np.array(sorted({frequency for phasors in settings.values() for frequency in phasors}))
+    size = cal.FULL_CODE + 1
     records = {}
     for high in (0, 1):
-        rows = data[data[:, 0] == high]
-        size = cal.FULL_CODE + 1
         vectors = np.full((2, 2, size, frequencies.size), np.nan, dtype=complex)
         zero = np.full((2, 2, frequencies.size), np.nan, dtype=complex)
-        for _, i_code, i_pol, q_code, q_pol, frequency, real, imag in rows:
-            f = int(np.searchsorted(frequencies, frequency))
-            value = real + 1j * imag
-            i_code, i_pol, q_code, q_pol = int(i_code), int(i_pol), int(q_code), int(q_pol)
-            if i_code == 0 and q_code == 0:
-                zero[i_pol, q_pol, f] = value
-            elif q_code == 0 and q_pol == 0:
-                vectors[0, i_pol, i_code, f] = value
-            elif i_code == 0 and i_pol == 0:
-                vectors[1, q_pol, q_code, f] = value
-            else:
-                raise RecordError(f"{path}: a row sets both vectors")
+        for (setting_range, i_code, i_pol, q_code, q_pol), phasors in settings.items():
+            if setting_range != high:
+                continue
+            for frequency, value in phasors.items():
+                f = int(np.searchsorted(frequencies, frequency))
+                if i_code == 0 and q_code == 0:
+                    zero[i_pol, q_pol, f] = value
+                elif q_code == 0 and q_pol == 0:
+                    vectors[0, i_pol, i_code, f] = value
+                elif i_code == 0 and i_pol == 0:
+                    vectors[1, q_pol, q_code, f] = value
+                else:
+                    raise RecordError(f"{path}: a row sets both vectors")
         vectors[0, :, 0] = zero[:, 0]
         vectors[1, :, 0] = zero[0, :]
         if np.any(np.isnan(vectors)) or np.any(np.isnan(zero)):
