@@ -15,7 +15,8 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAL_RUN = build/signoff/tamebeam.sim.channel_cal/spec/channel_cal/tt
 
 .PHONY: all netlists rtl layout model run check test tb flow signoff crossings plots schematic-plots \
-	model-sweep datasheet-runs vector-case noise-study temperature-sweep clean
+	model-sweep datasheet-runs vector-case noise-study temperature-sweep clean \
+	matplotlib klayout-module schematic-tools
 
 all: netlists rtl layout model
 
@@ -84,8 +85,21 @@ signoff: all
 
 check: all test signoff
 
+# what the plot targets use, installed where this user can, else named
+REQUIRE = bash doc/plots/require.sh
+
+matplotlib:
+	@$(REQUIRE) python $(PYTHON) matplotlib matplotlib
+
+klayout-module:
+	@$(REQUIRE) python $(PYTHON_EXE) klayout.lay klayout
+
+schematic-tools:
+	@$(REQUIRE) command xvfb-run xvfb
+	@$(REQUIRE) command magick imagemagick
+
 # drawn cells as PNG for the documents
-plots: layout
+plots: klayout-module layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plots/layout.py build/layout/$$cell.gds doc/plots/$$cell.png; done
 
 # leaf schematics as PNG for the datasheet, outside CI: xschem draws on a virtual display
@@ -93,7 +107,8 @@ plots: layout
 SCHEMATIC_PLOTS = $(CELLS:%=doc/plots/schematic_%.png)
 PLOT_DIR = build/schematic_plots
 
-schematic-plots: $(SCHEMATIC_PLOTS)
+schematic-plots: schematic-tools
+	$(MAKE) $(SCHEMATIC_PLOTS)
 
 # The kit's rppd symbol prints its resistance as an expression that this xschem leaves
 # unevaluated, so the plots use a copy of the symbol without that line.
@@ -121,7 +136,7 @@ crossings: all
 # datasheet runs at tt, outside CI: curves against frequency, the vector record of the noise
 # study and the phase error over temperature on transistors
 DATASHEET_RUNS = build/datasheet
-datasheet-runs: all
+datasheet-runs: matplotlib all
 	signoff sim bench/datasheet.toml datasheet_curves --corner tt --samples 0 --out $(DATASHEET_RUNS)/curves
 	$(PYTHON) doc/plots/curves.py $(DATASHEET_RUNS)/curves/spec/datasheet_curves/tt doc/plots
 
@@ -138,7 +153,7 @@ temperature-sweep: all
 
 # the channel model swept over temperature, supply and code at tt with its 27 C table, outside CI
 MODEL_RUN = build/model_sweep/signoff/spec/model_check/tt
-model-sweep: all
+model-sweep: matplotlib all
 	signoff sim signoff/tamebeam.toml model_check --corner tt --out build/model_sweep/signoff -j 1
 	$(PYTHON) model/sweep.py $(MODEL_RUN)
 	$(PYTHON) doc/plots/model_sweep.py doc/model_sweep.csv doc/plots/model_sweep.png
