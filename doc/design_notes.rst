@@ -402,6 +402,28 @@ Third attempt, by analysis: the modulator's swing
    and range rows. The lna stays as it was before the second attempt, and the stretch row stays
    printed as missed with its figure of -24.2 dBm at tt on the extracted core.
 
+lna, sixth pass
+---------------
+
+Range step 0.17 dB above its floor on one mismatch sample (channel_cal, ss_hot, sample 4)
+   The step at ss_hot was 6.95 dB without mismatch and 6.17 to 7.45 dB over the six samples. The
+   low range's Q2 current is mirrored from Q7, and each npn13G2 instance draws its own area with
+   10 % sigma whatever its Nx, so a single Nx=10 Q2 against a single Q7 set the ratio to about
+   14 % (one sigma). Sample 4 had Q2 at +8.5 % and Q7 at -8.6 %, and those two draws alone, put
+   on the unmatched channel, moved the step by -0.56 dB. The low range is the sensitive one,
+   because its Q7 drop across R19 is only about 80 mV against 310 mV in the high range. With
+   each device moved by one sigma on its own, the step moved by -0.44 dB for Q2, +0.20 dB for
+   Q7, -0.04 dB for each Q1 unit, +0.07 dB for Q3, -0.07 dB for Q8 and +0.05 dB for the bias
+   cell's QR, and by 0.015 dB or less for each MOS of the lna's mirror. Q2 is now ten Nx=1 units
+   and Q7 four Nx=1 units at the same unit current (M3 and M4 four times as wide, R19 four
+   times as wide), which brought the step's spread over 16 draws from 0.45 to 0.36 dB. The
+   low-range share of the mirror went from 30/120 to 108.8/476, which centres the step at
+   7.52 dB at ss_hot (channel_cal), 8.71 dB at tt, 7.72 dB at ss_cold and 9.15 dB at ff_cold
+   (own AC deck on the same netlist, one state a vector). Over 24 draws at ss_hot (seeds 1 to
+   24, own AC deck) the step ran from 7.03 to 8.21 dB, mean 7.54 dB and sigma 0.33 dB, so the
+   least keeps 1.03 dB to the floor. The four Q7 units cost 0.9 mA more in the high range
+   (power at tt 73.4 mW against 71.1 mW).
+
 decoder
 -------
 

@@ -28,7 +28,7 @@ C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=R5 w=1e-6 l=3.6e-6 model=rppd body=GN
 C {sg13g2_pr/rppd.sym} 2880 -50 0 0 {name=R12 w=10e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3060 -570 0 0 {name=C5 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 3300 -330 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 3300 -330 0 0 {name=Q2[9:0] model=npn13G2 spiceprefix=X Nx=1}
 C {coil.sym} 3320 -220 0 0 {name=L2 l=55p q=15}
 C {sg13g2_pr/npn13G2.sym} 3300 -470 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=6}
 C {coil.sym} 3320 -620 0 0 {name=L3 l=550p q=15}
@@ -48,8 +48,8 @@ C {sg13g2_pr/npn13G2.sym} 2700 -1060 0 0 {name=Q10 model=npn13G2 spiceprefix=X N
 C {sg13g2_pr/rppd.sym} 2720 -960 0 0 {name=R15 w=1e-6 l=36e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2940 -1150 0 0 {name=C6 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2940 -1270 0 0 {name=C9 model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 2200 -1030 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 2220 -940 0 0 {name=R19 w=1e-6 l=2.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2200 -1030 0 0 {name=Q7[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 2220 -940 0 0 {name=R19 w=4e-6 l=2.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2460 -1040 0 0 {name=C7 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {coil.sym} 3200 -390 0 0 {name=L4 l=550p q=15}
 C {sg13g2_pr/rppd.sym} 1300 -1070 0 0 {name=R10 w=1e-6 l=18e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -60,8 +60,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -1160 0 0 {name=M14 l=0.45u w=150u ng=10 m=1
 C {sg13g2_pr/rppd.sym} 1560 -1030 0 0 {name=R14 w=1e-6 l=400e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -1300 0 0 {name=M1 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -1300 0 0 {name=M2 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1300 0 0 {name=M3 l=1u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1300 0 0 {name=M4 l=1u w=90u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1300 0 0 {name=M3 l=1u w=108.8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1300 0 0 {name=M4 l=1u w=367.2u ng=27 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1180 0 0 {name=M5 l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -1050 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -950 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -96,9 +96,11 @@ T {defined without VBN. M14 takes its} 1690 -1104 0 0 0.3 0.3 {}
 T {gate from q3_base, one R17 drop under} 1690 -1086 0 0 0.3 0.3 {}
 T {cascode_gate, so that Q8 stays under} 1690 -1068 0 0 0.3 0.3 {}
 T {1.5 V while the references start} 1690 -1050 0 0 0.3 0.3 {}
-T {PMOS mirror, 25 uA a finger,} 2120 -1330 0 0 0.3 0.3 {}
-T {M4 and M5 add the high range} 2120 -1312 0 0 0.3 0.3 {}
-T {Q2 replica, 1/10 of Q2 with R19 at ten times R18} 2120 -1140 0 0 0.3 0.3 {}
+T {PMOS mirror, 34 uA a finger at 27 C,} 2120 -1330 0 0 0.3 0.3 {}
+T {M3 alone for the low range} 2120 -1312 0 0 0.3 0.3 {}
+T {Q2 replica, four units against Q2's ten, R19 at 2.5 times R18.} 2120 -1140
+T {Each unit draws its own area mismatch, and a single Q2 and Q7} 2120 -1122
+T {moved the range step by 0.5 dB (one sigma) at ss_hot} 2120 -1104 0 0 0.3 0.3 {}
 T {Q3 base at about VCC/2 + VBE from a divider} 3080 -1300 0 0 0.3 0.3 {}
 T {with two diodes, so Q2 sits near VCC/2 with or} 3080 -1282 0 0 0.3 0.3 {}
 T {without current. C9 and C6 split the bypass so} 3080 -1264 0 0 0.3 0.3 {}
@@ -114,7 +116,7 @@ T {and noise figure. Ten units against five replica units} 960 -548 0 0 0.3 0.3 
 T {average it down} 960 -530 0 0 0.3 0.3 {}
 T {replica stack at half of Q1's current, R12 copies the DC loss of LE} 2200 -580 0 0 0.3 0.3 {}
 T {Q1 replica, five units at Q1's unit current} 2200 -80 0 0 0.3 0.3 {}
-T {Q2/Q3 cascode at 3.0 or 0.75 mA,} 3700 -520 0 0 0.3 0.3 {}
+T {Q2/Q3 cascode at 3.0 or 0.69 mA,} 3700 -520 0 0 0.3 0.3 {}
 T {L2 sets the range step, C5 and L4} 3700 -502 0 0 0.3 0.3 {}
 T {hold the common-base gain} 3700 -484 0 0 0.3 0.3 {}
 T {R16 bleeds about 0.17 mA through} 3700 -400 0 0 0.3 0.3 {}
@@ -123,7 +125,7 @@ T {stays near its operating level} 3700 -364 0 0 0.3 0.3 {}
 T {Q2 emitter return. R18 holds Q2's} 3720 -150 0 0 0.3 0.3 {}
 T {average current and C10 bypasses it at} 3720 -132 0 0 0.3 0.3 {}
 T {RF. Without R18 a -15 dBm tone in the} 3720 -114 0 0 0.3 0.3 {}
-T {low range pumps Q2 from 0.8 to about 7 mA} 3720 -96 0 0 0.3 0.3 {}
+T {low range pumps Q2 from 0.7 to about 7 mA} 3720 -96 0 0 0.3 0.3 {}
 N 100 -120 100 -150 {}
 N 100 -60 100 0 {}
 N 220 -120 220 -150 {}
