@@ -126,23 +126,48 @@ Calibration
 -----------
 
 Each channel is calibrated once in production test at 2.5 V, 1.2 V and 27 C, and the table then
-holds over supply and temperature. The tester runs ``tamebeam/cal.py``:
+holds over supply and temperature. The tester measures, writes a record, and runs the
+calibration on it:
 
 1. For each range, measure the transfer at 24.0, 24.125 and 24.25 GHz with each vector alone
    (the other at code 0), at both polarities and codes 2, 4, 8, 16, 24 and 31, and with both
    codes at 0 at all four polarity pairs (28 settings a range).
-2. The procedure subtracts the zero vector, interpolates each vector's magnitude and phase
-   against code, and predicts every one of the 2 x 2 x 32 x 32 code and polarity pairs by
-   superposition.
-3. For the sixteen states it picks the pairs nearest a circle of ideal 22.5 deg steps, with the
-   common phase and the radius chosen to minimise the worst state. Both ranges share the radius
-   as a fraction of each range's weaker vector, so the range step stays the RF path's own.
-4. It writes the 32 words, low range first (address {range, state}).
+2. Write the readings into a record, one reading a line, in the columns below.
+3. Run ``python -m tamebeam.cal RECORD -o TABLE`` (from the repository, or after
+   ``pip install .``, which also installs it as ``tamebeam-cal``). It writes the 32 table words
+   into TABLE (``table.hex`` by default), three hex digits a line in load order, so that
+   ``$readmemh`` reads the file, and prints the table with its fields.
 
-The procedure refuses a measurement that is missing, not finite or of the wrong shape, polarity
-pairs more than 20 deg from opposite, a magnitude that does not rise with code, an angle between
-the vectors outside 60 to 120 deg, and a solution whose worst state misses its ideal point by
-more than 0.12 of the radius.
+The procedure subtracts the zero vector, interpolates each vector's magnitude and phase against
+code, and predicts every one of the 2 x 2 x 32 x 32 code and polarity pairs by superposition.
+For the sixteen states it picks the pairs nearest a circle of ideal 22.5 deg steps, with the
+common phase and the radius chosen to minimise the worst state, and solves at the middle
+frequency. Both ranges share the radius as a fraction of each range's weaker vector, so the
+range step stays the RF path's own. Word k of the table is address k = {range, state}, so the
+low range comes first.
+
+==============  ===========================================================================
+Record column   Content
+==============  ===========================================================================
+range           1 for the high range, 0 for the low range
+i_code, i_pol   I DAC code (0 to 31) and polarity (0 or 1)
+q_code, q_pol   Q DAC code and polarity; a reading sets at most one vector away from code 0
+frequency_hz    test frequency in Hz
+real, imag      differential output phasor per volt of available source voltage
+==============  ===========================================================================
+
+Fields are separated by blanks, and ``#`` starts a comment. Readings at codes that the
+procedure does not use are allowed and left unused, so a dense record such as
+``tests/cases/channel_tt_vectors.txt`` (every code of each vector) can be calibrated as it is.
+Every calibration setting must be read at the same frequencies, once each.
+
+The command refuses a record that is missing or unreadable, has a line that is not eight
+numbers, a setting out of range, a second reading of one setting and frequency, or a missing
+setting. It then refuses a measurement that is physically wrong: polarity pairs more than
+20 deg from opposite, a magnitude that does not rise with code, an angle between the vectors
+outside 60 to 120 deg, and a solution whose worst state misses its ideal point by more than 0.12
+of the radius. A refused record ends with the reason on standard error and exit status 1, and
+no table is written (an existing TABLE is left as it was).
 
 The table is loaded after reset through the write port, one word a clock with load_en high
 (``make run`` prints the table of the typical corner with its fields). Until it is loaded every

@@ -155,7 +155,14 @@ Two commands on a fresh clone:
 | `make datasheet-runs` | the datasheet's curves against frequency at tt, and their plots |
 | `make temperature-sweep` | the phase error on transistors at tt from -40 to 105 C |
 | `make vector-case`, `make noise-study` | the vector record kept in `tests/cases/`, and the calibration against measurement noise |
-| `make plots`, `make schematic-plots` | the drawn cells, and the schematics through xschem (needs xvfb and ImageMagick) |
+| `make plots`, `make schematic-plots` | the drawn cells, and the schematics through xschem |
+| `python -m tamebeam.cal RECORD -o TABLE` | the production calibration: solves a measurement record (format in the datasheet) into the 32 table words |
+
+The plot targets check what they use first. `make datasheet-runs` and `make model-sweep` need
+matplotlib, and `make plots` KLayout's Python module in `$PYTHON_EXE`; a missing one is
+installed from PyPI. `make schematic-plots` needs `xvfb-run` (Debian package xvfb) and
+ImageMagick's `magick` (Debian package imagemagick), which it installs with apt-get when run as
+root. Otherwise the target stops and names the package that is missing.
 
 The project needs these tools on the machine: ngspice 45, xschem, Icarus Verilog, OpenVAF,
 KLayout with its Python module (for the layout scripts), Magic and Netgen (which `signoff` runs
