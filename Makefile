@@ -42,15 +42,16 @@ build/model/%.osdi: model/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-rtl: build/rtl/decoder_cosim.vvp build/rtl/cosim_stimulus.txt
+rtl: build/rtl/decoder_cosim.vvp build/rtl/cosim_stimulus.txt build/rtl/cosim_pacing.spice
 
 build/rtl/decoder_cosim.vvp: rtl/decoder_cosim.sv rtl/decoder.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-build/rtl/cosim_stimulus.txt: bench/decoder_cosim_stimulus.py bench/decoder_stimulus.py
-	@mkdir -p $(dir $@)
-	$(PYTHON) bench/decoder_cosim_stimulus.py $@
+# decoder_cosim's d_source file and its breakpoints, written together
+build/rtl/cosim_stimulus.txt build/rtl/cosim_pacing.spice &: bench/decoder_cosim_stimulus.py bench/decoder_stimulus.py
+	@mkdir -p build/rtl
+	$(PYTHON) bench/decoder_cosim_stimulus.py build/rtl/cosim_stimulus.txt build/rtl/cosim_pacing.spice
 
 # decoder testbench in Icarus, and the decoder through the OpenROAD flow
 tb:

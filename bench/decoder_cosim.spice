@@ -18,16 +18,16 @@ xnext_p outp vcc 0 next_stage
 xnext_n outn vcc 0 next_stage
 
 * decoder; both vectors list the most significant bit first, as the Icarus bridge maps them
-astimulus [ din24 din23 din22 din21 din20 din19 din18 din17 din16 din15 din14 din13 din12
-+ din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 ] stimulus
+astimulus [ din25 din24 din23 din22 din21 din20 din19 din18 din17 din16 din15 din14 din13
++ din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 ] stimulus
 .model stimulus d_source(input_file="$ROOT/build/rtl/cosim_stimulus.txt")
-adecoder [ din24 din23 din22 din21 din20 din19 din18 din17 din16 din15 din14 din13 din12
-+ din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 ]
-+ [ dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ] null decoder
+adecoder [ din25 din24 din23 din22 din21 din20 din19 din18 din17 din16 din15 din14 din13
++ din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 ]
++ [ dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ] null decoder
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/decoder_cosim.vvp"]
-abridge [ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 ]
+abridge [ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 ]
 + [ drive_range drive_i0 drive_i1 drive_i2 drive_i3 drive_i4 drive_ipol
-+ drive_q0 drive_q1 drive_q2 drive_q3 drive_q4 drive_qpol ] bridge
++ drive_q0 drive_q1 drive_q2 drive_q3 drive_q4 drive_qpol drive_en ] bridge
 .model bridge dac_bridge(out_low=0 out_high={vdd_lv} t_rise=100p t_fall=100p)
 
 * standard-cell buffers onto the control pins
@@ -44,6 +44,13 @@ xbuffer_q2 q2 drive_q2 vdd 0 sg13g2_buf_1
 xbuffer_q3 q3 drive_q3 vdd 0 sg13g2_buf_1
 xbuffer_q4 q4 drive_q4 vdd 0 sg13g2_buf_1
 xbuffer_qpol qpol drive_qpol vdd 0 sg13g2_buf_1
+xbuffer_en en drive_en vdd 0 sg13g2_buf_1
+
+* d_cosim runs the decoder once ngspice has accepted a step, and cuts back a step that passes a
+* clock edge by more than its 1 ns output delay. Such a cut after a long step stopped the run with
+* "timestep too small", so breakpoints 1 ns and 0.5 ns ahead of each code change keep the step
+* across it short.
+.include $ROOT/build/rtl/cosim_pacing.spice
 
 * Each tail current is read on its own as the mean drop across its two 10 Ohm emitter resistors,
 * so that one tail's settling cannot hide behind the other's. The table steps both codes together
@@ -54,7 +61,11 @@ xbuffer_qpol qpol drive_qpol vdd 0 sg13g2_buf_1
 .control
 save v(xdut.tail_i) v(xdut.tail_q) v(xdut.xmodulator.degeneration_i1) v(xdut.xmodulator.degeneration_i2)
 + v(xdut.xmodulator.degeneration_q1) v(xdut.xmodulator.degeneration_q2)
-tran 0.1n 1.7u 0 0.5n
+* Steps of up to 20 ns cross the reset, the table load and the wake-up wait, and the truncation
+* error control refines them at each code change. ngspice lowers trtol to 1 when XSPICE devices are
+* present. It stays there, because 3, 5 and 7 stopped runs at ss with "timestep too small" in the
+* bias HBTs at a code change.
+tran 0.1n 3.7u 0 20n
 let drop_i = (v(xdut.xmodulator.degeneration_i1) + v(xdut.xmodulator.degeneration_i2))/2 - v(xdut.tail_i)
 let drop_q = (v(xdut.xmodulator.degeneration_q1) + v(xdut.xmodulator.degeneration_q2))/2 - v(xdut.tail_q)
 set wr_singlescale

@@ -1,4 +1,5 @@
-"""Stimulus for decoder_cosim: a table that walks both DACs over their codes, read at all 32 addresses."""
+"""Stimulus for decoder_cosim: a table that walks both DACs over their codes, read at all 32 addresses,
+and the breakpoints that pace the run."""
 
 import sys
 from pathlib import Path
@@ -32,10 +33,12 @@ def states() -> list[tuple[int, int]]:
     return [(address >> 4, address & 15) for address in addresses()]
 
 
-def main(path: str) -> None:
+def main(stimulus: str, pacing: str) -> None:
     cycles, _ = decoder_stimulus.schedule(table(), states(), CYCLES_PER_STATE)
-    decoder_stimulus.write(Path(path), cycles)
+    decoder_stimulus.write(Path(stimulus), cycles)
+    Path(pacing).write_text("* breakpoints ahead of the code changes of decoder_cosim\n"
+                            + decoder_stimulus.pacing(cycles))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1], sys.argv[2])

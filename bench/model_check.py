@@ -200,12 +200,12 @@ def fit_condition(index: int, wide: np.ndarray, narrow: np.ndarray, frequencies:
 
 def model_circuit(card: str) -> str:
     return "\n".join([
-        "* supplies, 50 Ohm source and the model",
+        "* supplies, 50 Ohm source and the model with EN tied to VDD",
         f"vcc vcc 0 dc {NOMINAL['vdd']}",
         f"vdd vdd 0 dc {NOMINAL['vdd_lv']}",
         "vrf emf 0 dc 0 ac 2",
         "rsrc emf rfin 50",
-        "nchannel rfin outp outn range " + " ".join(BITS) + " vcc vdd 0 channel_model",
+        "nchannel rfin outp outn range vdd " + " ".join(BITS) + " vcc vdd 0 channel_model",
         card.rstrip(),
         "vrange range 0 dc 0",
     ] + [f"v{bit} {bit} 0 dc 0" for bit in BITS]) + "\n"

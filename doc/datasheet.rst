@@ -92,10 +92,12 @@ Decoder (``rtl/decoder.sv``):
 Port                                   Width          Function
 =====================================  =============  =============================================================================
 clk                                    1              100 MHz clock
-rst_n                                  1              asynchronous reset, low; clears the table and mutes the outputs (all codes 0)
+rst_n                                  1              asynchronous reset, low; clears the table, en_o and every code
 range, state                           1, 4           range (1 is high) and phase state
 load_en, load_addr, load_data          1, 5, 12       table write port, address {range, state}
+enable                                 1              channel on, from the host
 range_o, i_code, i_pol, q_code, q_pol  1, 5, 1, 5, 1  to RANGE, I0..I4, IPOL, Q0..Q4, QPOL
+en_o                                   1              to EN, enable registered one clock later
 =====================================  =============  =============================================================================
 
 A table word is {q_pol, q_code[4:0], i_pol, i_code[4:0]}. The decoder registers the addressed

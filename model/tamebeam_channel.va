@@ -17,10 +17,10 @@
     I(node) <+ V(node) - (drive); \
     I(node) <+ ddt(max(tau, 0.0) * V(node));
 
-module tamebeam_channel_model(rfin, outp, outn, range_in, i0, i1, i2, i3, i4, ipol,
+module tamebeam_channel_model(rfin, outp, outn, range_in, en, i0, i1, i2, i3, i4, ipol,
                               q0, q1, q2, q3, q4, qpol, vcc, vdd, gnd);
-    inout rfin, outp, outn, range_in, i0, i1, i2, i3, i4, ipol, q0, q1, q2, q3, q4, qpol, vcc, vdd, gnd;
-    electrical rfin, outp, outn, range_in, i0, i1, i2, i3, i4, ipol, q0, q1, q2, q3, q4, qpol, vcc, vdd, gnd;
+    inout rfin, outp, outn, range_in, en, i0, i1, i2, i3, i4, ipol, q0, q1, q2, q3, q4, qpol, vcc, vdd, gnd;
+    electrical rfin, outp, outn, range_in, en, i0, i1, i2, i3, i4, ipol, q0, q1, q2, q3, q4, qpol, vcc, vdd, gnd;
     electrical lna_out, vector_i, vector_q, cell_i, cell_q;
 
     // A complex gain is re + im s / w_ref, which is re + j im at f_ref: a real zero, so that a
@@ -78,7 +78,7 @@ module tamebeam_channel_model(rfin, outp, outn, range_in, i0, i1, i2, i3, i4, ip
     `SLOPED(buf_re, buf_re_t1, buf_re_t2, buf_re_s1, buf_re_s2)
     `SLOPED(buf_im, buf_im_t1, buf_im_t2, buf_im_s1, buf_im_s2)
 
-    real dt, rf, lv, w_ref, logic, high;
+    real dt, rf, lv, w_ref, logic, high, on;
     real lna_re, lna_im, lna_tau;
     real tail_i, gm_i, gain_i, tau_i, sign_i, k_i_re, k_i_im;
     real tail_q, gm_q, gain_q, tau_q, sign_q, k_q_re, k_q_im;
@@ -91,9 +91,10 @@ module tamebeam_channel_model(rfin, outp, outn, range_in, i0, i1, i2, i3, i4, ip
         lv = V(vdd, gnd) / vdd_nominal - 1.0;
         w_ref = `M_TWO_PI * f_ref;
 
-        // control bits are read as static levels against half of VDD
+        // EN and the control bits are read as static levels against half of VDD
         logic = V(vdd, gnd) / 2.0;
         high = V(range_in, gnd) > logic;
+        on = V(en, gnd) > logic;
 
         // input termination and lna
         I(rfin, gnd) <+ V(rfin, gnd) / input_ohm;
@@ -153,9 +154,10 @@ module tamebeam_channel_model(rfin, outp, outn, range_in, i0, i1, i2, i3, i4, ip
         k_q_im = sign_q * gain_q * `AT(cell_q_im, cell_q_im_t1, cell_q_im_t2, cell_q_im_s1, cell_q_im_s2, rf);
         `POLE(cell_q, k_q_re * V(vector_q) + ddt(k_q_im / w_ref * V(vector_q)), tau_q)
 
-        // both cells sum into the shared loads, outbuf drives the outputs differentially
-        b_re = `AT(buf_re, buf_re_t1, buf_re_t2, buf_re_s1, buf_re_s2, rf);
-        b_im = `AT(buf_im, buf_im_t1, buf_im_t2, buf_im_s1, buf_im_s2, rf);
+        // both cells sum into the shared loads, outbuf drives the outputs differentially; with EN
+        // low the channel passes no signal
+        b_re = on * `AT(buf_re, buf_re_t1, buf_re_t2, buf_re_s1, buf_re_s2, rf);
+        b_im = on * `AT(buf_im, buf_im_t1, buf_im_t2, buf_im_s1, buf_im_s2, rf);
         sum_re = 0.5 * b_re * (V(cell_i) + V(cell_q));
         sum_im = 0.5 * b_im / w_ref * (V(cell_i) + V(cell_q));
         V(outp, gnd) <+ output_dc + sum_re + ddt(sum_im);

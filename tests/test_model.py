@@ -1,8 +1,12 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from tamebeam import measure, model
 
+OSDI = Path(__file__).resolve().parent.parent / "build" / "model" / "tamebeam_channel.osdi"
 CURRENTS = np.array([15.6e-6, 144.6e-6, 273.6e-6, 1047.6e-6, 2015e-6])
 
 
@@ -141,3 +145,43 @@ def test_phase_difference_refuses_garbled_input():
         measure.phase_difference_deg(np.where(np.arange(16) == 4, np.nan, states), states)
     with pytest.raises(measure.MeasurementError):
         measure.phase_difference_deg(None, states)
+
+
+def test_model_passes_no_signal_with_enable_low(tmp_path):
+    # EN is read against half of VDD (0.6 V): 1.2 V and 0.7 V are on, 0.5 V and 0 V are off
+    if not OSDI.exists():
+        pytest.fail(f"{OSDI} is missing: run make model")
+    quantities = {"lna_high_re": (3.0, 0, 0, 0, 0), "vec_i_re": (0.8, 0, 0, 0, 0),
+                  "dac_i_keep": (1e-3, 0, 0, 0, 0), "dac_q_keep": (1e-3, 0, 0, 0, 0),
+                  "cell_i_re": (40.0, 0, 0, 0, 0),
+                  "buf_re": (0.7, 0, 0, 0, 0)}
+    levels = [1.2, 0.7, 0.5, 0.0]
+    control = []
+    for index, level in enumerate(levels):
+        control += [f"alter ven dc {level}", "ac lin 1 24.1e9 24.1e9", "let vo = v(outp) - v(outn)",
+                    f"wrdata level{index}.dat vo", "destroy all"]
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    (tmp_path / "enable.sp").write_text("\n".join([
+        "model with EN high and low",
+        "vcc vcc 0 dc 2.5",
+        "vdd vdd 0 dc 1.2",
+        "vrf emf 0 dc 0 ac 2",
+        "rsrc emf rfin 50",
+        "nchannel rfin outp outn vdd en 0 0 0 0 0 0 0 0 0 0 0 0 vcc vdd 0 channel_model",
+        "ven en 0 dc 1.2",
+        model.model_card("channel_model", quantities).rstrip(),
+        ".control", *control, ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", "enable.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    outputs = []
+    for index in range(len(levels)):
+        row = np.loadtxt(tmp_path / f"level{index}.dat")
+        outputs.append(abs(row[1] + 1j * row[2]))
+    # on: 1 V at the input (2 V of EMF into 50 Ohm), then the lna, the I vector, the I cell at 1 mA
+    # (gm of 0.5 mA over VT at 27 C, times 40 Ohm) and outbuf; the Q cell has no load gain
+    cell_gain = 0.5e-3 / 0.025865 * 40.0
+    assert outputs[0] == pytest.approx(3.0 * 0.8 * cell_gain * 0.7, rel=0.01)
+    assert outputs[1] == pytest.approx(outputs[0], rel=1e-9)
+    assert outputs[2] == 0.0
+    assert outputs[3] == 0.0

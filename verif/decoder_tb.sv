@@ -17,11 +17,13 @@ module decoder_tb;
     logic        load_en = 1'b0;
     logic [4:0]  load_addr = '0;
     logic [11:0] load_data = '0;
+    logic        enable = 1'b0;
     logic        range_o;
     logic [4:0]  i_code;
     logic        i_pol;
     logic [4:0]  q_code;
     logic        q_pol;
+    logic        en_o;
 
     decoder dut (.*);
 
@@ -36,6 +38,7 @@ module decoder_tb;
     logic       expect_i_pol;
     logic [4:0] expect_q_code;
     logic       expect_q_pol;
+    logic       expect_en;
 
     int failures = 0;
     int checks = 0;
@@ -53,12 +56,12 @@ module decoder_tb;
         return (high ? 16 : 0) + int'(phase);
     endfunction
 
-    function automatic logic [12:0] observed();
-        return {q_pol, q_code, i_pol, i_code, range_o};
+    function automatic logic [13:0] observed();
+        return {en_o, q_pol, q_code, i_pol, i_code, range_o};
     endfunction
 
-    function automatic logic [12:0] expected();
-        return {expect_q_pol, expect_q_code, expect_i_pol, expect_i_code, expect_range};
+    function automatic logic [13:0] expected();
+        return {expect_en, expect_q_pol, expect_q_code, expect_i_pol, expect_i_code, expect_range};
     endfunction
 
     task automatic model_reset();
@@ -73,6 +76,7 @@ module decoder_tb;
         expect_i_pol  = 1'b0;
         expect_q_code = 5'd0;
         expect_q_pol  = 1'b0;
+        expect_en     = 1'b0;
     endtask
 
     // One rising edge: the outputs take the entry addressed before this edge's write lands.
@@ -85,6 +89,7 @@ module decoder_tb;
         expect_i_pol  = model_i_pol[entry];
         expect_q_code = model_q_code[entry];
         expect_q_pol  = model_q_pol[entry];
+        expect_en     = enable;
         if (write) begin
             model_i_code[address] = data % 32;
             model_i_pol[address]  = (data >> 5) & 1;
@@ -94,27 +99,28 @@ module decoder_tb;
     endtask
 
     task automatic compare(input string where);
-        logic [12:0] got, want;
+        logic [13:0] got, want;
         got = observed();
         want = expected();
         checks++;
         if (got !== want) begin
             failures++;
             if (failures <= 10)
-                $display("mismatch at %0t (%s): range %0b state %0d, got %013b, expected %013b",
-                         $time, where, range, state, got, want);
+                $display("mismatch at %0t (%s): range %0b state %0d enable %0b, got %014b, expected %014b",
+                         $time, where, range, state, enable, got, want);
         end
     endtask
 
     task automatic count_unknown();
-        logic [12:0] got;
+        logic [13:0] got;
         got = observed();
-        for (int bit_index = 0; bit_index < 13; bit_index++)
+        for (int bit_index = 0; bit_index < 14; bit_index++)
             if (!(got[bit_index] === 1'b0 || got[bit_index] === 1'b1))
                 reset_unknown++;
     endtask
 
-    // Inputs change at the falling edge, and the outputs are compared 1 ns after the rising edge.
+    // Inputs change at the falling edge. The outputs are compared 1 ns later, when they must still
+    // hold, and again 1 ns after the rising edge.
     task automatic cycle(input logic high, input logic [3:0] phase,
                          input logic write, input logic [4:0] address, input logic [11:0] data,
                          input string where);
@@ -123,6 +129,8 @@ module decoder_tb;
         load_en = write;
         load_addr = address;
         load_data = data;
+        #1;
+        compare({where, ", held"});
         @(posedge clk);
         if (rst_n)
             model_clock(high, phase, write, address, data);
@@ -157,13 +165,31 @@ module decoder_tb;
                 idle(1'(high), 4'(phase), "read backwards");
     endtask
 
-    // Loads and reads mixed at random, including a write to the address being read.
+    // Enable raised for three clocks, dropped for two and then pulsed for one. Each change must
+    // reach en_o at the next rising edge and not before, with the codes following the table.
+    task automatic enable_steps(input string where);
+        enable = 1'b0;
+        idle(1'($random(seed)), 4'($random(seed)), {where, ", low"});
+        enable = 1'b1;
+        repeat (3) idle(1'($random(seed)), 4'($random(seed)), {where, ", rises"});
+        enable = 1'b0;
+        repeat (2) idle(1'($random(seed)), 4'($random(seed)), {where, ", falls"});
+        enable = 1'b1;
+        idle(1'($random(seed)), 4'($random(seed)), {where, ", pulse"});
+        enable = 1'b0;
+        idle(1'($random(seed)), 4'($random(seed)), {where, ", pulse ends"});
+        enable = 1'b1;
+        idle(1'($random(seed)), 4'($random(seed)), {where, ", high"});
+    endtask
+
+    // Loads, reads and enable changes mixed at random, including a write to the address being read.
     task automatic random_traffic(input int count);
         logic high;
         logic [3:0] phase;
         for (int index = 0; index < count; index++) begin
             high = 1'($random(seed));
             phase = 4'($random(seed));
+            enable = 1'($random(seed));
             if (index % 7 == 3)
                 cycle(high, phase, 1'b1, 5'(address_of(high, phase)), 12'($random(seed)), "write and read");
             else
@@ -194,7 +220,7 @@ module decoder_tb;
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
-        // power-up reset before any clock edge
+        // power-up reset before any clock edge; en_o must stay low with enable high under reset
         #(PERIOD);
         rst_n = 1'b0;
         model_reset();
@@ -206,20 +232,29 @@ module decoder_tb;
         compare("power-up reset held");
         clock_running = 1'b1;
         @(negedge clk);
+        enable = 1'b1;
         for (int index = 0; index < RESET_HOLD_CYCLES; index++)
             cycle(1'($random(seed)), 4'($random(seed)), 1'b1, 5'($random(seed)), 12'($random(seed)),
                   "power-up reset clocked");
+        enable = 1'b0;
         rst_n = 1'b1;
 
-        // cleared table, then loads and reads
+        // cleared table, then enable raised before a load
         read_all();
+        enable_steps("enable before load");
         load_random(RANDOM_LOADS);
         read_all();
+
+        // enable low through a full load and raised after it
+        enable = 1'b0;
         load_all();
+        read_all();
+        enable_steps("enable after load");
         read_all();
         random_traffic(RANDOM_CYCLES / 2);
 
-        // reset in the middle of a run, then the table must read back cleared
+        // reset in the middle of a run with enable high, then the table must read back cleared
+        enable = 1'b1;
         reset_pulse("reset in run");
         read_all();
         load_all();

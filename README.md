@@ -39,15 +39,18 @@ The channel top is `tamebeam_channel` in `spice/tamebeam_channel.spice`.
 | GND | supply | 0 V | |
 
 The decoder (`rtl/decoder.sv`) holds the 32 x 12-bit table, addressed by {range, state}, and
-registers the addressed word onto its outputs every clock. Reset clears the table and mutes the
-outputs.
+registers the addressed word onto its outputs every clock, and the host's enable onto en_o. Reset
+clears the table, mutes the outputs and holds en_o low, so the channel stays off until the table
+is loaded and the host raises enable.
 
 | Port | Width | Function |
 |---|---|---|
 | clk, rst_n | 1 | 100 MHz clock, asynchronous reset (low) |
 | range, state | 1, 4 | range and phase state |
 | load_en, load_addr, load_data | 1, 5, 12 | table write port |
+| enable | 1 | channel on, from the host |
 | range_o, i_code, i_pol, q_code, q_pol | 1, 5, 1, 5, 1 | to RANGE, I0..I4, IPOL, Q0..Q4, QPOL |
+| en_o | 1 | to EN, one clock after enable |
 
 A table word is {q_pol, q_code[4:0], i_pol, i_code[4:0]}.
 
