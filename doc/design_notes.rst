@@ -289,6 +289,33 @@ decoder_cosim read 40 ns on the code-1 steps (decoder_cosim, tt)
    the next (trapezoidal ringing), which is 2 % of a code-1 tail. With gear the slowest step
    settles in 1.45 ns.
 
+decoder_cosim stopped after coarse steps (decoder_cosim, tt)
+   With a step limit of 10 or 20 ns across the wake-up wait, the run stopped with "timestep too
+   small" at the first code change after it. d_cosim runs the decoder only once ngspice has
+   accepted a step. When that step has passed the clock edge by more than the decoder's 1 ns output
+   delay, d_cosim cuts it back to a third of a nanosecond after the edge, and after a long step the
+   run did not recover. With 5 ns steps, 28 of the 31 code changes were cut back and the run got
+   through. The stimulus now comes with a flat PWL source whose breakpoints sit 1 ns and 0.5 ns
+   ahead of each clock edge that can move the decoder's outputs, so the step across the edge is a
+   few tenths of a nanosecond and none is cut back.
+
+A looser trtol stopped decoder_cosim at ss (decoder_cosim, ss_hot, and ss at 100 and 110 C)
+   ngspice lowers trtol from 7 to 1 when XSPICE devices are in the circuit. Set back to 7, it
+   halved the steps at each code change and ran at tt and ff_cold, but at ss_hot the run stopped
+   with "timestep too small" in the bias cell's HBTs within 2 ns of the first code change, as
+   stress does now and then at ff, 105 C and 2.625 V. A trtol of 5 failed the same way. A trtol of
+   3 ran at the four corners and at ff, 105 C and 2.625 V, but failed at ss and 2.375 V with 100 C
+   and with 110 C. The bench keeps trtol at 1, which ran at all of these.
+
+decoder_cosim at 84 % of its CPU time (decoder_cosim, tt and ss_hot)
+   The aim was 40 %. Steps of up to 20 ns now carry the reset, the table load, the 2 us wake-up
+   wait and the quiet part of each state, but the code changes take nearly all of the run. Each
+   needs about 150 time points, set by the truncation error of the DAC's bit inverters and the
+   standard-cell buffers, whose edges last a few picoseconds. With the wait added, the run takes
+   82.7 s of CPU at tt and 93.1 s at ss_hot, against 98.1 s and 109.3 s before, and the slowest step
+   settles in 1.846 ns at tt as before and in 2.121 ns at ss_hot against 2.123 ns (``signoff sim
+   signoff/tamebeam.toml decoder_cosim``, both versions run side by side).
+
 outbuf mirror at 1.496 V while the references start (stress, ff, 105 C, 2.625 V)
    Before VBN rises, the cascode's source sits at its gate less the gate-source voltage of the
    bleed current, which is smallest in fast silicon at 105 C. The cascode gate went from 0.875 to

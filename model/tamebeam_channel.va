@@ -154,8 +154,8 @@ module tamebeam_channel_model(rfin, outp, outn, range_in, en, i0, i1, i2, i3, i4
         k_q_im = sign_q * gain_q * `AT(cell_q_im, cell_q_im_t1, cell_q_im_t2, cell_q_im_s1, cell_q_im_s2, rf);
         `POLE(cell_q, k_q_re * V(vector_q) + ddt(k_q_im / w_ref * V(vector_q)), tau_q)
 
-        // both cells sum into the shared loads, outbuf drives the outputs differentially; with EN
-        // low the channel passes no signal
+        // both cells sum into the shared loads and outbuf drives the outputs differentially, with
+        // no signal while EN is low
         b_re = on * `AT(buf_re, buf_re_t1, buf_re_t2, buf_re_s1, buf_re_s2, rf);
         b_im = on * `AT(buf_im, buf_im_t1, buf_im_t2, buf_im_s1, buf_im_s2, rf);
         sum_re = 0.5 * b_re * (V(cell_i) + V(cell_q));

@@ -220,7 +220,7 @@ module decoder_tb;
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
-        // power-up reset before any clock edge; en_o must stay low with enable high under reset
+        // power-up reset before any clock edge, with enable high while reset is clocked
         #(PERIOD);
         rst_n = 1'b0;
         model_reset();
