@@ -56,7 +56,7 @@ vdd vdd 0 {vdd_lv}
 
 * references and bias cell
 xref ibias iref vcc vdd 0 bench_references
-xb ibias iref vbn vgdac vcc 0 bias
+xb ibias iref vdd vbn vgdac enable enable_bar vcc vdd 0 bias
 
 * loads on VBN, collectors held at 1.2 V
 vload coll 0 1.2
@@ -72,9 +72,17 @@ rbias_off vcc_off ibias_off 1meg
 cbias_off vcc_off ibias_off 0.5p
 rref_off vdd iref_off 1meg
 cref_off vdd iref_off 0.5p
-xb_off ibias_off iref_off vbn_off vgdac_off vcc_off 0 bias
+xb_off ibias_off iref_off vdd vbn_off vgdac_off enable_off enable_bar_off vcc_off vdd 0 bias
 vload_off coll_off 0 1.2
 xload_off vbn_off coll_off 0 mirror_load
+
+* disabled copy on its own supply sources: EN low with both references on, the same mirror load
+vcc_dis vcc_dis 0 {vdd}
+vdd_dis vdd_dis 0 {vdd_lv}
+xref_dis ibias_dis iref_dis vcc_dis vdd_dis 0 bench_references
+xb_dis ibias_dis iref_dis 0 vbn_dis vgdac_dis enable_dis enable_bar_dis vcc_dis vdd_dis 0 bias
+vload_dis coll_dis 0 1.2
+xload_dis vbn_dis coll_dis 0 mirror_load
 
 * die temperature in kelvin as a node, for the PTAT target
 bkelvin kelvin 0 v=temper+273.15
@@ -109,5 +117,19 @@ echo "vbn_v_refs_off = $&v(vbn_off)"
 echo "vgdac_v_refs_off = $&v(vgdac_off)"
 echo "vce_qd_v_refs_off = $&vce_qd_off"
 echo "vce_qr_v_refs_off = $&vce_qr_off"
+
+* disabled copy: the references flow into the shunts
+let i_load_dis = -1e6 * i(vload_dis)
+let i_vcc_dis = -1e6 * i(vcc_dis)
+echo "vbn_v_disabled = $&v(vbn_dis)"
+echo "vgdac_v_disabled = $&v(vgdac_dis)"
+echo "ibias_v_disabled = $&v(ibias_dis)"
+echo "iref_v_disabled = $&v(iref_dis)"
+echo "i_load_ua_disabled = $&i_load_dis"
+echo "ivcc_ua_disabled = $&i_vcc_dis"
+echo "enable_v = $&v(enable)"
+echo "enable_bar_v = $&v(enable_bar)"
+echo "enable_v_disabled = $&v(enable_dis)"
+echo "enable_bar_v_disabled = $&v(enable_bar_dis)"
 .endc
 .end

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd_lv}
 
 * references and bias cell
 xref ibias iref vcc vdd 0 bench_references
-xb ibias iref vbn vgdac vcc 0 bias
+xb ibias iref vdd vbn vgdac enable enable_bar vcc vdd 0 bias
 
 * code as a voltage, bits decoded from it and fed through 100 Ohm
 vcode code 0 0

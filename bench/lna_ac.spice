@@ -2,10 +2,11 @@ tamebeam lna: gain, range step, S11, noise figure, bias levels and the low-range
 .include bench/lib/references.spice
 .include bench/lib/next_stage.spice
 
-* RFOUT load: vecgen, then the modulator at codes 31/31 with its DACs, outbuf and the next stage
+* RFOUT load: vecgen, then the modulator at codes 31/31 with its DACs, outbuf and the next stage,
+* their enable lines held on (ENABLE at VCC, ENABLE_BAR at ground)
 .subckt lna_load rfout vbn vgdac vcc vdd gnd
-xvecgen rfout vip vin vqp vqn vbn vcc gnd vecgen
-xmodulator vip vin vqp vqn tail_i tail_q gnd gnd mod_p mod_n tap_p tap_n vbn vcc vdd gnd modulator
+xvecgen rfout vip vin vqp vqn vbn gnd vcc gnd vecgen
+xmodulator vip vin vqp vqn tail_i tail_q gnd gnd mod_p mod_n tap_p tap_n vbn vcc vcc vdd gnd modulator
 xpeak_p tap_p mod_p coil l=200p q=15
 xpeak_n tap_n mod_n coil l=200p q=15
 xwire_vip vip gnd cparasitic c=10f
@@ -18,7 +19,7 @@ xwire_mod_p mod_p gnd cparasitic c=15f
 xwire_mod_n mod_n gnd cparasitic c=15f
 xdac_i vdd vdd vdd vdd vdd tail_i vgdac vdd gnd dac5
 xdac_q vdd vdd vdd vdd vdd tail_q vgdac vdd gnd dac5
-xoutbuf mod_p mod_n outp outn vbn vcc gnd outbuf
+xoutbuf mod_p mod_n outp outn vbn gnd vcc gnd outbuf
 xnext_p outp vcc gnd next_stage
 xnext_n outn vcc gnd next_stage
 .ends lna_load
@@ -30,7 +31,7 @@ vdd vdd 0 {vdd_lv}
 
 * high range copy
 xref_high ibias_high iref_high vcc_high vdd 0 bench_references
-xb_high ibias_high iref_high vbn_high vgdac_high vcc_high 0 bias
+xb_high ibias_high iref_high vdd vbn_high vgdac_high enable_high enable_bar_high vcc_high vdd 0 bias
 vs_high source_high 0 dc 0 ac 2
 rs_high source_high rfin_high 50
 xpad_high rfin_high 0 cparasitic c=40f
@@ -39,7 +40,7 @@ xload_high rfout_high vbn_high vgdac_high vcc_high vdd 0 lna_load
 
 * low range copy, which also takes the -15 dBm tone (EMF 112.5 mV peak)
 xref_low ibias_low iref_low vcc_low vdd 0 bench_references
-xb_low ibias_low iref_low vbn_low vgdac_low vcc_low 0 bias
+xb_low ibias_low iref_low vdd vbn_low vgdac_low enable_low enable_bar_low vcc_low vdd 0 bias
 vs_low source_low 0 dc 0 ac 2 sin(0 0.1125 24.1e9 0.1n)
 rs_low source_low rfin_low 50
 xpad_low rfin_low 0 cparasitic c=40f
@@ -50,11 +51,11 @@ xload_low rfout_low vbn_low vgdac_low vcc_low vdd 0 lna_load
 vcc_off vcc_off 0 {vdd}
 voff_enable off_enable 0 0
 xref_off ibias_off iref_off vcc_off vdd 0 off_enable bench_references_gated
-xb_off ibias_off iref_off vbn_off vgdac_off vcc_off 0 bias
+xb_off ibias_off iref_off vdd vbn_off vgdac_off enable_off enable_bar_off vcc_off vdd 0 bias
 rs_off rfin_off 0 50
 xpad_off rfin_off 0 cparasitic c=40f
 x3 rfin_off rfout_off vdd vbn_off vcc_off vdd 0 lna
-xvecgen_off rfout_off vip_off vin_off vqp_off vqn_off vbn_off vcc_off 0 vecgen
+xvecgen_off rfout_off vip_off vin_off vqp_off vqn_off vbn_off enable_bar_off vcc_off 0 vecgen
 
 * simulation temperature in kelvin for the noise reference
 btemp kelvin 0 v=temper+273.15

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd_lv}
 
 * references and bias cell
 xref ibias iref vcc vdd 0 bench_references
-xb ibias iref vbn vgdac vcc 0 bias
+xb ibias iref vdd vbn vgdac enable enable_bar vcc vdd 0 bias
 
 * codes as voltages, bits decoded from them and fed through 100 Ohm
 vcode_i code_i 0 31
@@ -60,7 +60,7 @@ rsin sin vin 50
 rsqp sqp vqp 50
 rsqn sqn vqn 50
 
-xm vip vin vqp vqn taili tailq ipol qpol outp outn tapp tapn vbn vcc vdd 0 modulator
+xm vip vin vqp vqn taili tailq ipol qpol outp outn tapp tapn vbn enable vcc vdd 0 modulator
 
 * peaking coils and wire estimates, as in the channel top
 xpeak_p tapp outp coil l=200p q=15
@@ -76,7 +76,7 @@ xwire_outn outn 0 cparasitic c=15f
 
 * outbuf and its next stage on their own source, so that ivcc counts the modulator and bias only
 vbuf vbuf 0 {vdd}
-xob outp outn bufp bufn vbn vbuf 0 outbuf
+xob outp outn bufp bufn vbn enable_bar vbuf 0 outbuf
 xnp bufp vbuf 0 next_stage
 xnn bufn vbuf 0 next_stage
 
@@ -87,19 +87,38 @@ rbias_off vcc_up ibias_off 1meg
 cbias_off vcc_up ibias_off 0.5p
 rref_off vdd iref_off 1meg
 cref_off vdd iref_off 0.5p
-xb_off ibias_off iref_off vbn_off vgdac_off vcc_up 0 bias
+xb_off ibias_off iref_off vdd vbn_off vgdac_off enable_off enable_bar_off vcc_up vdd 0 bias
 xdi_off 0 0 0 0 0 taili_off vgdac_off vdd 0 dac5
 xdq_off 0 0 0 0 0 tailq_off vgdac_off vdd 0 dac5
 rin_off1 vip_off 0 50
 rin_off2 vin_off 0 50
 rin_off3 vqp_off 0 50
 rin_off4 vqn_off 0 50
-xm_off vip_off vin_off vqp_off vqn_off taili_off tailq_off 0 0 outp_off outn_off tapp_off tapn_off vbn_off vcc_up vdd 0 modulator
+xm_off vip_off vin_off vqp_off vqn_off taili_off tailq_off 0 0 outp_off outn_off tapp_off tapn_off vbn_off enable_off vcc_up vdd 0 modulator
 xpeak_p_off tapp_off outp_off coil l=200p q=15
 xpeak_n_off tapn_off outn_off coil l=200p q=15
-xob_off outp_off outn_off bufp_off bufn_off vbn_off vcc_up 0 outbuf
+xob_off outp_off outn_off bufp_off bufn_off vbn_off enable_bar_off vcc_up 0 outbuf
 xnp_off bufp_off vcc_up 0 next_stage
 xnn_off bufn_off vcc_up 0 next_stage
+
+* disabled copy: EN low with the references on, codes 31/31, polarity 0, on its own supply source
+* so that ivcc_disabled counts the modulator and bias only
+vcc_dis vcc_dis 0 {vdd}
+vbuf_dis vbuf_dis 0 {vdd}
+xref_dis ibias_dis iref_dis vcc_dis vdd 0 bench_references
+xb_dis ibias_dis iref_dis 0 vbn_dis vgdac_dis enable_dis enable_bar_dis vcc_dis vdd 0 bias
+xdi_dis vdd vdd vdd vdd vdd taili_dis vgdac_dis vdd 0 dac5
+xdq_dis vdd vdd vdd vdd vdd tailq_dis vgdac_dis vdd 0 dac5
+rin_dis1 vip_dis 0 50
+rin_dis2 vin_dis 0 50
+rin_dis3 vqp_dis 0 50
+rin_dis4 vqn_dis 0 50
+xm_dis vip_dis vin_dis vqp_dis vqn_dis taili_dis tailq_dis 0 0 outp_dis outn_dis tapp_dis tapn_dis vbn_dis enable_dis vcc_dis vdd 0 modulator
+xpeak_p_dis tapp_dis outp_dis coil l=200p q=15
+xpeak_n_dis tapn_dis outn_dis coil l=200p q=15
+xob_dis outp_dis outn_dis bufp_dis bufn_dis vbn_dis enable_bar_dis vbuf_dis 0 outbuf
+xnp_dis bufp_dis vbuf_dis 0 next_stage
+xnn_dis bufn_dis vbuf_dis 0 next_stage
 
 .control
 * DC at codes 31/31, VCE of every HBT
@@ -214,6 +233,39 @@ echo "vce_max_v_refs_off = $&vce_off_max"
 echo "vce_min_v_refs_off = $&vce_off_min"
 echo "lv_max_v_refs_off = $&tail_off_max"
 echo "vbn_v_refs_off = $&v(vbn_off)"
+
+* disabled copy
+let vce_dis = vector(19)
+let vce_dis[0] = v(xm_dis.lower_bias) - v(xm_dis.bias_divider)
+let vce_dis[1] = v(xm_dis.quad_emitter_ip) - v(xm_dis.degeneration_i1)
+let vce_dis[2] = v(xm_dis.quad_emitter_in) - v(xm_dis.degeneration_i2)
+let vce_dis[3] = v(outn_dis) - v(xm_dis.quad_emitter_ip)
+let vce_dis[4] = v(outp_dis) - v(xm_dis.quad_emitter_ip)
+let vce_dis[5] = v(outp_dis) - v(xm_dis.quad_emitter_in)
+let vce_dis[6] = v(outn_dis) - v(xm_dis.quad_emitter_in)
+let vce_dis[7] = v(xm_dis.pass_i) - v(xm_dis.shift_i)
+let vce_dis[8] = v(xm_dis.invert_i) - v(xm_dis.shift_i)
+let vce_dis[9] = v(xm_dis.shift_i) - v(xm_dis.shift_tail_i)
+let vce_dis[10] = v(xm_dis.quad_emitter_qp) - v(xm_dis.degeneration_q1)
+let vce_dis[11] = v(xm_dis.quad_emitter_qn) - v(xm_dis.degeneration_q2)
+let vce_dis[12] = v(outn_dis) - v(xm_dis.quad_emitter_qp)
+let vce_dis[13] = v(outp_dis) - v(xm_dis.quad_emitter_qp)
+let vce_dis[14] = v(outp_dis) - v(xm_dis.quad_emitter_qn)
+let vce_dis[15] = v(outn_dis) - v(xm_dis.quad_emitter_qn)
+let vce_dis[16] = v(xm_dis.pass_q) - v(xm_dis.shift_q)
+let vce_dis[17] = v(xm_dis.invert_q) - v(xm_dis.shift_q)
+let vce_dis[18] = v(xm_dis.shift_q) - v(xm_dis.shift_tail_q)
+let vce_dis_max = vecmax(vce_dis)
+let tail_dis_max = v(taili_dis)
+if v(tailq_dis) > v(taili_dis)
+  let tail_dis_max = v(tailq_dis)
+end
+let supply_dis = -1e3 * i(vcc_dis)
+echo "ivcc_ma_disabled = $&supply_dis"
+echo "vce_max_v_disabled = $&vce_dis_max"
+echo "lv_max_v_disabled = $&tail_dis_max"
+echo "vbn_v_disabled = $&v(vbn_dis)"
+echo "vgdac_v_disabled = $&v(vgdac_dis)"
 
 * DC at codes 0/0, VCE of every HBT
 alter vcode_i dc = 0

@@ -9,14 +9,14 @@ vdd vdd 0 {vdd_lv}
 
 * bias cell on the bench references
 xref ibias iref vcc vdd 0 bench_references
-xbias ibias iref vbn vgdac vcc 0 bias
+xbias ibias iref vdd vbn vgdac enable enable_bar vcc vdd 0 bias
 
 * lna output stand-in, 50 Ohm at the VCC level of RFOUT
 vsig source 0 dc {vdd} ac 1
 rsig source in 50
 
 vsense vcc vcc_dut 0
-xdut in vip vin vqp vqn vbn vcc_dut 0 vecgen
+xdut in vip vin vqp vqn vbn enable_bar vcc_dut 0 vecgen
 
 * modulator inputs as 30 fF each, so the vectors do not depend on the DAC codes
 cvip vip 0 30f
@@ -31,13 +31,25 @@ rbias_off vcc_off ibias_off 1meg
 cbias_off vcc_off ibias_off 0.5p
 rref_off vdd iref_off 1meg
 cref_off vdd iref_off 0.5p
-xbias_off ibias_off iref_off vbn_off vgdac_off vcc_off 0 bias
+xbias_off ibias_off iref_off vdd vbn_off vgdac_off enable_off enable_bar_off vcc_off vdd 0 bias
 rsig_off vcc_off in_off 50
-xoff in_off vip_off vin_off vqp_off vqn_off vbn_off vcc_off 0 vecgen
+xoff in_off vip_off vin_off vqp_off vqn_off vbn_off enable_bar_off vcc_off 0 vecgen
 cvip_off vip_off 0 30f
 cvin_off vin_off 0 30f
 cvqp_off vqp_off 0 30f
 cvqn_off vqn_off 0 30f
+
+* disabled copy: EN low with the references on, so VBN is shunted and the divider header is off
+vcc_dis vcc_dis 0 {vdd}
+xref_dis ibias_dis iref_dis vcc_dis vdd 0 bench_references
+xbias_dis ibias_dis iref_dis 0 vbn_dis vgdac_dis enable_dis enable_bar_dis vcc_dis vdd 0 bias
+vsense_dis vcc_dis vcc_dut_dis 0
+rsig_dis vcc_dis in_dis 50
+xdis in_dis vip_dis vin_dis vqp_dis vqn_dis vbn_dis enable_bar_dis vcc_dut_dis 0 vecgen
+cvip_dis vip_dis 0 30f
+cvin_dis vin_dis 0 30f
+cvqp_dis vqp_dis 0 30f
+cvqn_dis vqn_dis 0 30f
 
 .control
 op
@@ -139,6 +151,32 @@ let off_all[16] = v(xoff.vqp_mirror) - v(xoff.vqp_mirror_emitter)
 let off_all[17] = v(xoff.vqn_mirror) - v(xoff.vqn_mirror_emitter)
 let off_top = vecmax(off_all)
 echo "vce_max_norefs_v = $&off_top"
+
+* disabled: supply current and VCE of every HBT
+let supply_disabled = i(vsense_dis)*1000
+echo "supply_disabled_ma = $&supply_disabled"
+echo "cascode_gate_disabled_v = $&v(xdis.cascode_gate)"
+let dis_all = vector(18)
+let dis_all[0] = v(xdis.bias_mirror) - v(xdis.bias_mirror_emitter)
+let dis_all[1] = v(xdis.a1_n) - v(xdis.a1_emitter_a)
+let dis_all[2] = v(xdis.a1_p) - v(xdis.a1_emitter_b)
+let dis_all[3] = v(xdis.a1_mirror) - v(xdis.a1_mirror_emitter)
+let dis_all[4] = v(xdis.a2_n) - v(xdis.a2_emitter_a)
+let dis_all[5] = v(xdis.a2_p) - v(xdis.a2_emitter_b)
+let dis_all[6] = v(xdis.a2_mirror) - v(xdis.a2_mirror_emitter)
+let dis_all[7] = v(xdis.a3_n) - v(xdis.a3_emitter_a)
+let dis_all[8] = v(xdis.a3_p) - v(xdis.a3_emitter_b)
+let dis_all[9] = v(xdis.a3_mirror) - v(xdis.a3_mirror_emitter)
+let dis_all[10] = v(vcc_dut_dis) - v(vip_dis)
+let dis_all[11] = v(vcc_dut_dis) - v(vin_dis)
+let dis_all[12] = v(vcc_dut_dis) - v(vqp_dis)
+let dis_all[13] = v(vcc_dut_dis) - v(vqn_dis)
+let dis_all[14] = v(xdis.vip_mirror) - v(xdis.vip_mirror_emitter)
+let dis_all[15] = v(xdis.vin_mirror) - v(xdis.vin_mirror_emitter)
+let dis_all[16] = v(xdis.vqp_mirror) - v(xdis.vqp_mirror_emitter)
+let dis_all[17] = v(xdis.vqn_mirror) - v(xdis.vqn_mirror_emitter)
+let dis_top = vecmax(dis_all)
+echo "vce_max_disabled_v = $&dis_top"
 
 * vectors at 24.1 GHz, angle is phase(VI) less phase(VQ), so VQ lags
 ac lin 41 12.05e9 28.05e9

@@ -1,14 +1,14 @@
 * tamebeam receive channel: leaf cells wired, with the peaking coils and wire estimates between them
-.subckt tamebeam_channel rfin outp outn range i0 i1 i2 i3 i4 ipol q0 q1 q2 q3 q4 qpol ibias iref vcc vdd gnd
+.subckt tamebeam_channel rfin outp outn range en i0 i1 i2 i3 i4 ipol q0 q1 q2 q3 q4 qpol ibias iref vcc vdd gnd
 
 * references
-xbias ibias iref vbn vgdac vcc gnd bias
+xbias ibias iref en vbn vgdac enable enable_bar vcc vdd gnd bias
 
 * RF path
 xlna rfin rfout range vbn vcc vdd gnd lna
-xvecgen rfout vip vin vqp vqn vbn vcc gnd vecgen
-xmodulator vip vin vqp vqn tail_i tail_q ipol qpol mod_p mod_n tap_p tap_n vbn vcc vdd gnd modulator
-xoutbuf mod_p mod_n outp outn vbn vcc gnd outbuf
+xvecgen rfout vip vin vqp vqn vbn enable_bar vcc gnd vecgen
+xmodulator vip vin vqp vqn tail_i tail_q ipol qpol mod_p mod_n tap_p tap_n vbn enable vcc vdd gnd modulator
+xoutbuf mod_p mod_n outp outn vbn enable_bar vcc gnd outbuf
 
 * modulator shunt peaking, outside the drawn core
 xpeak_p tap_p mod_p coil l=200p q=15

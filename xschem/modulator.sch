@@ -18,6 +18,7 @@ C {iopin.sym} 3800 250 0 0 {name=p10 lab=OUTN}
 C {iopin.sym} 3180 160 0 0 {name=p15 lab=TAPP}
 C {iopin.sym} 3430 160 0 0 {name=p16 lab=TAPN}
 C {iopin.sym} 4200 1710 0 1 {name=p11 lab=VBN}
+C {iopin.sym} 4200 1760 0 1 {name=p17 lab=ENABLE}
 C {iopin.sym} 0 0 0 1 {name=p12 lab=VCC}
 C {iopin.sym} 220 460 0 1 {name=p13 lab=VDD}
 C {iopin.sym} 0 2050 0 1 {name=p14 lab=GND}
@@ -40,9 +41,9 @@ C {sg13g2_pr/npn13G2.sym} 3070 420 0 1 {name=QI4 model=npn13G2 spiceprefix=X Nx=
 C {sg13g2_pr/npn13G2.sym} 3330 420 0 0 {name=QI5 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3570 420 0 1 {name=QI6 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 1530 120 0 0 {name=RUIP w=1e-6 l=2.79e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
-C {sg13g2_pr/rppd.sym} 1300 260 0 0 {name=RDIP w=1e-6 l=25.365e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 1300 260 0 0 {name=RDIP w=1e-6 l=25.07e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {sg13g2_pr/rppd.sym} 2010 120 0 0 {name=RUII w=1e-6 l=2.79e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
-C {sg13g2_pr/rppd.sym} 2240 260 0 0 {name=RDII w=1e-6 l=25.365e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 2240 260 0 0 {name=RDII w=1e-6 l=25.07e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1160 260 0 0 {name=CLIP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2380 260 0 0 {name=CLII model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1400 380 0 0 {name=QSIP model=npn13G2 spiceprefix=X Nx=1}
@@ -71,9 +72,9 @@ C {sg13g2_pr/npn13G2.sym} 3070 1570 0 1 {name=QQ4 model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/npn13G2.sym} 3330 1570 0 0 {name=QQ5 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3570 1570 0 1 {name=QQ6 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 1530 1270 0 0 {name=RUQP w=1e-6 l=2.79e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
-C {sg13g2_pr/rppd.sym} 1300 1410 0 0 {name=RDQP w=1e-6 l=25.365e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 1300 1410 0 0 {name=RDQP w=1e-6 l=25.07e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {sg13g2_pr/rppd.sym} 2010 1270 0 0 {name=RUQI w=1e-6 l=2.79e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
-C {sg13g2_pr/rppd.sym} 2240 1410 0 0 {name=RDQI w=1e-6 l=25.365e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 2240 1410 0 0 {name=RDQI w=1e-6 l=25.07e-6 model=rppd body=GND spiceprefix=X b=1 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1160 1410 0 0 {name=CLQP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2380 1410 0 0 {name=CLQI model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1400 1530 0 0 {name=QSQP model=npn13G2 spiceprefix=X Nx=1}
@@ -175,21 +176,17 @@ N 220 460 280 460 {}
 N 280 460 480 460 {}
 N 280 680 280 900 {}
 N 480 680 480 900 {}
-N 700 650 700 680 {}
 N 480 600 500 600 {}
 N 500 600 600 600 {}
 N 600 600 600 650 {}
 N 600 650 660 650 {}
-N 700 680 700 900 {}
 N 700 290 700 0 {}
 N 700 350 700 380 {}
 N 700 620 700 380 {}
 N 700 380 800 380 {}
 N 800 380 800 410 {}
 N 800 470 800 900 {}
-N 1000 650 1000 680 {}
 N 960 650 940 650 {}
-N 1000 680 1000 900 {}
 N 1000 290 1000 0 {}
 N 1000 350 1000 380 {}
 N 1000 620 1000 380 {}
@@ -334,21 +331,17 @@ N 220 1610 280 1610 {}
 N 280 1610 480 1610 {}
 N 280 1830 280 2050 {}
 N 480 1830 480 2050 {}
-N 700 1800 700 1830 {}
 N 480 1750 500 1750 {}
 N 500 1750 600 1750 {}
 N 600 1750 600 1800 {}
 N 600 1800 660 1800 {}
-N 700 1830 700 2050 {}
 N 700 1440 700 1150 {}
 N 700 1500 700 1530 {}
 N 700 1770 700 1530 {}
 N 700 1530 800 1530 {}
 N 800 1530 800 1560 {}
 N 800 1620 800 2050 {}
-N 1000 1800 1000 1830 {}
 N 960 1800 940 1800 {}
-N 1000 1830 1000 2050 {}
 N 1000 1440 1000 1150 {}
 N 1000 1500 1000 1530 {}
 N 1000 1770 1000 1530 {}
@@ -459,7 +452,6 @@ N 4420 1890 4420 2050 {}
 N 4050 1450 4050 1150 {}
 N 4050 1510 4050 1550 {}
 N 4050 1550 4050 1590 {}
-N 4050 1650 4050 2050 {}
 N 0 0 700 0 {}
 N 700 0 1000 0 {}
 N 1000 0 1530 0 {}
@@ -506,10 +498,10 @@ C {lab_wire.sym} 1420 470 0 1 {name=l11 lab=shift_i}
 C {lab_pin.sym} 1820 560 0 1 {name=l12 lab=GND}
 C {lab_pin.sym} 1710 560 0 0 {name=l13 lab=vbn_filtered}
 C {lab_pin.sym} 1770 620 0 0 {name=l14 lab=shift_tail_i}
-C {lab_pin.sym} 1300 310 0 1 {name=l15 lab=GND}
+C {lab_pin.sym} 1300 310 0 1 {name=l15 lab=footer_i}
 C {lab_pin.sym} 1160 310 0 1 {name=l16 lab=GND}
 C {lab_wire.sym} 1530 200 0 1 {name=l17 lab=pass_i}
-C {lab_pin.sym} 2240 310 0 1 {name=l18 lab=GND}
+C {lab_pin.sym} 2240 310 0 1 {name=l18 lab=footer_i}
 C {lab_pin.sym} 2380 310 0 1 {name=l19 lab=GND}
 C {lab_wire.sym} 1900 200 0 1 {name=l20 lab=invert_i}
 C {lab_wire.sym} 2800 600 0 1 {name=l21 lab=base_ip}
@@ -547,10 +539,10 @@ C {lab_wire.sym} 1420 1620 0 1 {name=l52 lab=shift_q}
 C {lab_pin.sym} 1820 1710 0 1 {name=l53 lab=GND}
 C {lab_pin.sym} 1710 1710 0 0 {name=l54 lab=vbn_filtered}
 C {lab_pin.sym} 1770 1770 0 0 {name=l55 lab=shift_tail_q}
-C {lab_pin.sym} 1300 1460 0 1 {name=l56 lab=GND}
+C {lab_pin.sym} 1300 1460 0 1 {name=l56 lab=footer_q}
 C {lab_pin.sym} 1160 1460 0 1 {name=l57 lab=GND}
 C {lab_wire.sym} 1530 1350 0 1 {name=l58 lab=pass_q}
-C {lab_pin.sym} 2240 1460 0 1 {name=l59 lab=GND}
+C {lab_pin.sym} 2240 1460 0 1 {name=l59 lab=footer_q}
 C {lab_pin.sym} 2380 1460 0 1 {name=l60 lab=GND}
 C {lab_wire.sym} 1900 1350 0 1 {name=l61 lab=invert_q}
 C {lab_wire.sym} 2800 1750 0 1 {name=l62 lab=base_qp}
@@ -574,3 +566,65 @@ C {lab_pin.sym} 3450 1810 0 0 {name=l79 lab=degeneration_q2}
 C {lab_pin.sym} 0 1150 0 0 {name=l80 lab=VCC}
 C {lab_wire.sym} 4300 1800 0 1 {name=l81 lab=vbn_filtered}
 C {lab_wire.sym} 4050 1550 0 1 {name=l82 lab=switch_reference}
+N 700 650 730 650 {}
+C {lab_pin.sym} 730 650 0 1 {name=l901 lab=GND}
+N 700 680 700 710 {}
+C {lab_pin.sym} 700 710 1 0 {name=l902 lab=footer_i}
+N 1000 650 1030 650 {}
+C {lab_pin.sym} 1030 650 0 1 {name=l903 lab=GND}
+N 1000 680 1000 710 {}
+C {lab_pin.sym} 1000 710 1 0 {name=l904 lab=footer_i}
+N 700 1800 730 1800 {}
+C {lab_pin.sym} 730 1800 0 1 {name=l905 lab=GND}
+N 700 1830 700 1860 {}
+C {lab_pin.sym} 700 1860 1 0 {name=l906 lab=footer_q}
+N 1000 1800 1030 1800 {}
+C {lab_pin.sym} 1030 1800 0 1 {name=l907 lab=GND}
+N 1000 1830 1000 1860 {}
+C {lab_pin.sym} 1000 1860 1 0 {name=l908 lab=footer_q}
+N 4050 1650 4050 1680 {}
+C {lab_pin.sym} 4050 1680 1 0 {name=l909 lab=reference_footer}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 700 0 0 {name=MFI l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -380 670 -380 650 {}
+C {lab_pin.sym} -380 650 3 0 {name=l910 lab=footer_i}
+N -420 700 -440 700 {}
+C {lab_pin.sym} -440 700 0 0 {name=l911 lab=ENABLE}
+N -380 730 -380 750 {}
+C {lab_pin.sym} -380 750 1 0 {name=l912 lab=GND}
+N -380 700 -360 700 {}
+C {lab_pin.sym} -360 700 0 1 {name=l913 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} -150 700 0 0 {name=CFI model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+N -150 670 -150 650 {}
+C {lab_pin.sym} -150 650 3 0 {name=l914 lab=footer_i}
+N -150 730 -150 750 {}
+C {lab_pin.sym} -150 750 1 0 {name=l915 lab=GND}
+T {I footer, off with the channel} -700 540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 1850 0 0 {name=MFQ l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -380 1820 -380 1800 {}
+C {lab_pin.sym} -380 1800 3 0 {name=l916 lab=footer_q}
+N -420 1850 -440 1850 {}
+C {lab_pin.sym} -440 1850 0 0 {name=l917 lab=ENABLE}
+N -380 1880 -380 1900 {}
+C {lab_pin.sym} -380 1900 1 0 {name=l918 lab=GND}
+N -380 1850 -360 1850 {}
+C {lab_pin.sym} -360 1850 0 1 {name=l919 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} -150 1850 0 0 {name=CFQ model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+N -150 1820 -150 1800 {}
+C {lab_pin.sym} -150 1800 3 0 {name=l920 lab=footer_q}
+N -150 1880 -150 1900 {}
+C {lab_pin.sym} -150 1900 1 0 {name=l921 lab=GND}
+T {Q footer, off with the channel} -700 1690 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 4250 1560 0 0 {name=RVX w=1e-6 l=26.19e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
+N 4250 1530 4250 1510 {}
+C {lab_pin.sym} 4250 1510 3 0 {name=l922 lab=reference_footer}
+N 4250 1590 4250 1610 {}
+C {lab_pin.sym} 4250 1610 1 0 {name=l923 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4450 1560 0 0 {name=MFR l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4470 1530 4470 1510 {}
+C {lab_pin.sym} 4470 1510 3 0 {name=l924 lab=reference_footer}
+N 4430 1560 4410 1560 {}
+C {lab_pin.sym} 4410 1560 0 0 {name=l925 lab=ENABLE}
+N 4470 1590 4470 1610 {}
+C {lab_pin.sym} 4470 1610 1 0 {name=l926 lab=GND}
+N 4470 1560 4490 1560 {}
+C {lab_pin.sym} 4490 1560 0 1 {name=l927 lab=GND}

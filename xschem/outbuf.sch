@@ -10,11 +10,12 @@ C {iopin.sym} 1100 -540 0 0 {name=p2 lab=INN}
 C {iopin.sym} -1100 -460 0 1 {name=p3 lab=OUTP}
 C {iopin.sym} 1100 -460 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -150 -300 0 1 {name=p5 lab=VBN}
+C {iopin.sym} -150 -250 0 1 {name=p8 lab=ENABLE_BAR}
 C {iopin.sym} -1100 -640 0 1 {name=p6 lab=VCC}
 C {iopin.sym} -1100 0 0 1 {name=p7 lab=GND}
 C {sg13g2_pr/rppd.sym} 0 -270 0 0 {name=RF1 w=4e-6 l=0.885e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 60 -150 0 0 {name=CF1 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 0 -520 0 0 {name=RD1 w=5e-07 l=4.731e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -520 0 0 {name=RD1 w=5e-07 l=4.425e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 140 -330 0 0 {name=RD2 w=5e-07 l=29.06e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=CD1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} -500 -540 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=4}
@@ -45,7 +46,8 @@ T {OUTN current source, fifteen units with a cascode. The bleed of about 0.3 mA}
 T {sets the cascode source when VBN is off, low enough for 2.625 V at 105 C} 460 38 0 0 0.3 0.3 {}
 N -1100 -640 480 -640 {}
 N -1100 0 1000 0 {}
-N 0 -550 0 -640 {}
+N 0 -550 0 -565 {}
+N 0 -625 0 -640 {}
 N 0 -490 0 -400 {}
 N 140 -360 140 -400 {}
 N 140 -300 140 -280 {}
@@ -142,3 +144,12 @@ C {lab_pin.sym} 530 -220 0 1 {name=l15 lab=GND}
 C {lab_pin.sym} 830 -220 0 1 {name=l16 lab=GND}
 C {lab_pin.sym} 480 -100 0 0 {name=l17 lab=outn_mirror_emitter_b}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=outn_mirror_emitter_a}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -595 0 0 {name=MDH l=0.45u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 0 -595 30 -595 {}
+C {lab_pin.sym} 30 -595 0 1 {name=l901 lab=VCC}
+N -40 -595 -70 -595 {}
+C {lab_pin.sym} -70 -595 0 0 {name=l902 lab=ENABLE_BAR}
+C {lab_wire.sym} 0 -550 0 1 {name=l903 lab=divider_top}
+T {divider header, off with the channel:} -420 -736 0 0 0.3 0.3 {}
+T {the cascodes open and the bleeds stop.} -420 -718 0 0 0.3 0.3 {}
+T {RD1 is short by its 165 Ohm} -420 -700 0 0 0.3 0.3 {}

@@ -11,11 +11,12 @@ C {iopin.sym} 1660 -1780 0 0 {name=p3 lab=VIN}
 C {iopin.sym} 2070 -680 0 0 {name=p4 lab=VQP}
 C {iopin.sym} 2510 -680 0 0 {name=p5 lab=VQN}
 C {iopin.sym} 1950 -1520 0 1 {name=p6 lab=VBN}
+C {iopin.sym} 1950 -1470 0 1 {name=p9 lab=ENABLE_BAR}
 C {iopin.sym} 0 -2100 0 1 {name=p7 lab=VCC}
 C {iopin.sym} 0 -150 0 1 {name=p8 lab=GND}
 C {sg13g2_pr/rppd.sym} 2050 -1490 0 0 {name=RF1 w=4e-6 l=0.885e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2050 -1400 0 0 {name=CF1 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2150 -1670 0 0 {name=RD1 w=5e-07 l=4.731e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2150 -1670 0 0 {name=RD1 w=5e-07 l=4.425e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2150 -1550 0 0 {name=RD2 w=5e-07 l=33.192e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2300 -1550 0 0 {name=CD1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 2630 -1460 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
@@ -218,7 +219,8 @@ N 1560 -1840 1540 -1840 {}
 N 1950 -1520 2050 -1520 {}
 N 2050 -1460 2050 -1430 {}
 N 2050 -1370 2050 -1250 {}
-N 2150 -1700 2150 -2100 {}
+N 2150 -1700 2150 -1870 {}
+N 2150 -1930 2150 -2100 {}
 N 2150 -1640 2150 -1610 {}
 N 2150 -1610 2150 -1580 {}
 N 2150 -1520 2150 -1500 {}
@@ -516,3 +518,12 @@ C {lab_pin.sym} 2390 -360 0 0 {name=l103 lab=mirror_base}
 C {lab_pin.sym} 2456 -465 0 1 {name=l104 lab=GND}
 C {lab_pin.sym} 2500 -360 0 1 {name=l105 lab=GND}
 C {lab_pin.sym} 0 -1250 0 0 {name=l106 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2130 -1900 0 0 {name=MDH l=0.45u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2150 -1900 2180 -1900 {}
+C {lab_pin.sym} 2180 -1900 0 1 {name=l901 lab=VCC}
+N 2110 -1900 2080 -1900 {}
+C {lab_pin.sym} 2080 -1900 0 0 {name=l902 lab=ENABLE_BAR}
+C {lab_wire.sym} 2150 -1855 0 1 {name=l903 lab=divider_top}
+T {divider header, off with the channel:} 2200 -1836 0 0 0.3 0.3 {}
+T {the cascodes open and the bleeds stop.} 2200 -1818 0 0 0.3 0.3 {}
+T {RD1 is short by its 165 Ohm} 2200 -1800 0 0 0.3 0.3 {}
