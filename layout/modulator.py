@@ -8,7 +8,7 @@ KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/py
 sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 LAYER_OF = {"GatPoly": POLY, "Metal1": M1, "Metal2": M2, "Metal3": M3, "Metal4": M4, "Metal5": M5, "TopMetal1": TM1}
@@ -126,11 +126,14 @@ Y_MOS, Y_LOAD = 12.6, 12.6   # polarity switches and loads, above the output lin
 PASS_Y, INVERT_Y = -5.0, -6.4
 # channel tracks (Metal3) under the lower rows
 TRACK = dict(vbn=-17.8, bias=-18.8, drive_pass=-19.8, drive_invert=-20.8, shift=-21.8, tail=-22.8,
-             passing=-23.8, inverting=-24.8, vcc=-25.8, gnd=-26.8)
+             passing=-23.8, inverting=-24.8, vcc=-25.8, gnd=-26.8, footer=-27.8)
 REFERENCE_Y = -16.8            # switch_reference, Metal4 under the level-shifter row
 BANK_Y = -29.0                 # resistor bank, terminals up
 VCC_Y = (30.0, 34.0)
 EDGE = 126.0                   # VCC riser at the outer edge
+FOOTER_DROP = 123.6            # footer drain down to its track, between the bank's last drop and its guard via
+FOOTER_U, FOOTER_Y = 117.5, -12.0   # footer switch of each half, outboard of the level-shifter row
+ENABLE_Y = 28.9                # Metal4 line joining the three footer gates, under the VCC strap
 
 
 def gilbert(s, vp, vn, tail, polarity):
@@ -244,11 +247,11 @@ def gilbert(s, vp, vn, tail, polarity):
         drop(s, u, line, TRACK[track])
 
     # resistor bank, folded, both terminals up: (left edge, stripe, bends, first net, last net)
-    bank = [(54.0, 25.365, 1, "passing", "gnd"), (57.78, 2.79, 1, "vcc", "passing"),
+    bank = [(54.0, 25.07, 1, "passing", "footer"), (57.78, 2.79, 1, "vcc", "passing"),
             (61.56, 27.8, 3, "drive_pass", "vcc"), (67.7, 26.19, 11, "drive_pass", "gnd"),
             (83.3, 24.545, 5, "shift", "gnd"), (91.8, 26.19, 11, "drive_invert", "gnd"),
             (107.4, 27.8, 3, "drive_invert", "vcc"), (113.54, 2.79, 1, "inverting", "vcc"),
-            (117.32, 25.365, 1, "inverting", "gnd"), (121.1, 1.165, 1, "tail", "gnd")]
+            (117.32, 25.07, 1, "inverting", "footer"), (121.1, 1.165, 1, "tail", "gnd")]
     ends = {}
     for left, stripe, bends, first, last in bank:
         rppd(s, left, BANK_Y, stripe, bends=bends, flip=True)
@@ -269,6 +272,7 @@ def gilbert(s, vp, vn, tail, polarity):
     ends["tail"] += [tail_u]
     ends["passing"] += [45.5]
     ends["inverting"] += [47.5]
+    ends["footer"] += [51.0, FOOTER_DROP]
     for net, y in TRACK.items():
         if net in ("vbn", "bias"):
             wire(s, M3, 0.5, (0, y), (84.0, y))
@@ -319,9 +323,12 @@ def gilbert(s, vp, vn, tail, polarity):
     via(s, "GatPoly", "Metal2", 33.065, ym + 4.65)
     via(s, "Metal1", "Metal2", 39.66, ym + 4.65)
     wire(s, M2, 0.3, (33.065, ym + 4.65), (39.66, ym + 4.65))
-    # switch drains to the drive lines, sources to the ring
+    # switch drains to the drive lines, sources over on Metal3 and down beside the drive drops to the footer
+    wire(s, M3, 0.4, (29.65, ym + 2.0), (51.0, ym + 2.0))
+    via(s, "Metal2", "Metal3", 51.0, ym + 2.0)
+    drop(s, 51.0, ym + 2.0, TRACK["footer"])
     for source, drain, turn, riser in ((29.5, 30.48, ym - 1.0, 49.0), (32.5, 33.48, ym - 0.4, 50.0)):
-        rect(s, M1, source + 0.07, ym - 1.5, source + 0.23, ym)
+        via(s, "Metal1", "Metal3", source + 0.15, ym + 2.0)
         via(s, "Metal1", "Metal2", drain, ym + 0.2)
         wire(s, M2, 0.3, (drain, ym + 0.2), (drain, turn), (riser, turn))
         drop(s, riser, turn, TRACK["drive_pass" if riser < 49.5 else "drive_invert"])
@@ -370,6 +377,52 @@ def vbn_filter(s):
     label(s, M1, "VBN", 87.0, 3.88)
 
 
+def switch(s, u, y, width, fingers):
+    """hv nMOS to GND with its fingers upright in its own ptap ring: the gate bar over the finger ends, taken
+    up to Metal4 at its right end, the drain strap beyond the bar and the source strap below, tied to the ring.
+    Returns the drain strap's (u1, y1, u2, y2) and the gate's Metal4 point."""
+    pcell("nmosHV", s, u, y, w=f"{width}u", l="0.45u", ng=fingers)
+    top = width / fingers
+    right = fingers * 0.83 + 0.3
+    rect(s, POLY, u - 1.3, y + top + 0.18, u + right + 1.3, y + top + 0.56)
+    gate = (u + right + 0.9, y + top + 0.37)
+    via(s, "GatPoly", "Metal4", *gate)
+    rect(s, TGO, u - 1.7, y - 0.52, u + right + 1.7, y + top + 0.9)
+    for k in range(fingers + 1):
+        strip = u + 0.07 + k * 0.83
+        if k % 2:
+            rect(s, M1, strip, y + top, strip + 0.16, y + top + 1.3)
+        else:
+            rect(s, M1, strip, y - 0.8, strip + 0.16, y)
+    drain = (u + 0.07, y + top + 1.3, u + right - 0.07, y + top + 2.3)
+    rect(s, M1, *drain)
+    rect(s, M1, u + 0.07, y - 2.4, u + right - 0.07, y - 0.8)
+    guard(s, u - 3.2, y - 2.9, u + right + 3.2, y + top + 3.4)
+    return drain, gate
+
+
+def footer(s):
+    """MFI or MFQ, which grounds its half's quad-line pull-downs and translator sources while the channel is
+    on, and CFI or CFQ above it. The cap slows the quad lines' rise when the footer opens, so that the clamp
+    reference is up before them and no switch sees more than 1.5 V for that moment."""
+    drain, gate = switch(s, FOOTER_U, FOOTER_Y, 20, 2)
+    level = (drain[1] + drain[3]) / 2
+    via(s, "Metal1", "Metal2", FOOTER_U + 0.98, level, 3)
+    wire(s, M2, 0.6, (FOOTER_U + 0.98, level), (FOOTER_DROP, level))
+    drop(s, FOOTER_DROP, level, TRACK["footer"])
+    pcell("cmim", s, 112.5, 2.5, w="12u", l="12u")
+    via(s, "Metal2", "TopMetal1", 121.5, level)
+    rect(s, TM1, 120.65, level, 122.35, 3.2)
+    # bottom plate down to the ring's upper side
+    ring_top = FOOTER_Y + 10.0 + 3.4 - 0.3
+    via(s, "Metal1", "Metal5", 115.5, ring_top)
+    rect(s, M5, 115.15, ring_top, 115.85, 2.2)
+    wire(s, M4, 0.5, gate, (gate[0], ENABLE_Y))
+    # the ring to the ground track
+    via(s, "Metal1", "Metal2", 116.0, FOOTER_Y - 2.6)
+    drop(s, 116.0, FOOTER_Y - 2.6, TRACK["gnd"])
+
+
 def switch_divider(s):
     """RVL and RVH for the clamp bases, terminals down on the reference line, in the outboard corner of the Q half."""
     rppd(s, 91.0, REFERENCE_Y + 0.28, 26.19, bends=11)
@@ -377,8 +430,20 @@ def switch_divider(s):
     wire(s, M4, 0.5, (72.35, REFERENCE_Y), (104.48, REFERENCE_Y))
     via(s, "Metal1", "Metal4", 104.48, REFERENCE_Y)
     rect(s, M1, 104.48, REFERENCE_Y - 0.15, 107.0, REFERENCE_Y + 0.15)
+    # RVL's lower end is reference_footer: over to RVX and MFR above the divider on Metal2
     via(s, "Metal1", "Metal2", 91.5, REFERENCE_Y)
-    drop(s, 91.5, REFERENCE_Y, TRACK["gnd"])
+    wire(s, M2, 0.3, (91.5, REFERENCE_Y), (89.6, REFERENCE_Y), (89.6, 12.5), (110.0, 12.5), (110.0, 25.8), (114.5, 25.8))
+    rppd(s, 95.0, 14.0, 12.9, bends=11)
+    via(s, "Metal1", "Metal2", 95.5, 13.72)
+    wire(s, M2, 0.3, (95.5, 13.72), (95.5, 12.5))
+    rect(s, M1, 108.2, 13.57, 111.4, 13.87)
+    drain, gate = switch(s, 114.0, 16.0, 8, 1)
+    via(s, "Metal1", "Metal2", 114.5, 25.8)
+    wire(s, M4, 0.5, gate, (gate[0], ENABLE_Y))
+    # its ring down to the footer ring below
+    via(s, "Metal1", "Metal2", 117.8, 13.4)
+    via(s, "Metal1", "Metal2", 117.8, FOOTER_Y + 13.1)
+    wire(s, M2, 0.3, (117.8, 13.4), (117.8, FOOTER_Y + 13.1))
     via(s, "Metal1", "Metal3", 112.9, REFERENCE_Y - 0.03)
     wire(s, M3, 0.5, (112.9, REFERENCE_Y - 0.03), (EDGE, REFERENCE_Y - 0.03))
 
@@ -391,6 +456,9 @@ gilbert(1, "VQP", "VQN", "TAILQ", "QPOL")
 lower_bias(-1)
 vbn_filter(1)
 switch_divider(1)
+footer(-1)
+footer(1)
+wire(1, M4, 0.5, (-(FOOTER_U + 2.86), ENABLE_Y), (FOOTER_U + 2.86, ENABLE_Y))
 
 # shared loads on the axis, RLP above RLN, VCC from the strap above
 pcell("rppd", 1, -5.0, Y_LOAD, w="10u", l="3.6u", b=0)
@@ -419,5 +487,6 @@ label(1, M3, "VCC", 0, sum(VCC_Y) / 2)
 label(1, M5, "OUTP", 0, OUTP_Y)
 label(1, M5, "OUTN", 0, OUTN_Y)
 label(1, M4, "VDD", 0, Y_MOS + 11.0)
+label(1, M4, "ENABLE", 0, ENABLE_Y)
 
 layout.write(sys.argv[1])

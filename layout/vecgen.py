@@ -16,7 +16,7 @@ TOP = LAYOUT.create_cell("vecgen")
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
           "via1": (19, 0), "via2": (29, 0), "m3": (30, 0), "tgo": (44, 0), "via3": (49, 0), "m4": (50, 0),
-          "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
+          "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0)}
 # size, space, enclosure, and the wider space that one direction of a large array needs (Cnt.b1, Vn.b1)
 CUTS = {"cont": (0.16, 0.18, 0.07, 0.20, 4), "via1": (0.19, 0.22, 0.06, 0.29, 3),
         "via2": (0.19, 0.22, 0.06, 0.29, 3), "via3": (0.19, 0.22, 0.06, 0.29, 3),
@@ -183,6 +183,39 @@ def mos(trans, w, ng):
     FRAME.pop()
     return {"source": trans * db.DBox(*source), "drain": trans * db.DBox(*drain), "ring": trans * db.DBox(*ring),
             "pads": [trans * db.DBox(*pad) for pad in pads]}
+
+
+def header(x, y, w, ng):
+    """sg13_hv_pmos with its fingers upright: a poly bar under the finger ends with contacts at both ends, the
+    drain strap below the bar, the source strap above and an ntap over it that ties the n-well to the source."""
+    cell, _ = device("pmosHV", x, y, w=f"{w}u", l="0.45u", ng=str(ng))
+    top = cell.dbbox_per_layer(LAYOUT.layer(1, 0)).height()
+    right = ng * 0.83 + 0.3
+    rect("poly", x - 1.3, y - 0.56, x + right + 1.3, y - 0.18)
+    pads = [(x - 1.3, y - 0.56, x - 0.5, y - 0.18), (x + right + 0.5, y - 0.56, x + right + 1.3, y - 0.18)]
+    for pad in pads:
+        cuts("cont", *pad)
+        stack(*pad, "m1", "m3")
+    for k in range(ng + 1):
+        strip = x + 0.07 + k * 0.83
+        if k % 2:
+            rect("m1", strip, y - 1.3, strip + 0.16, y)
+        else:
+            rect("m1", strip, y + top, strip + 0.16, y + top + 0.8)
+    drain = (x + 0.07, y - 2.3, x + right - 0.07, y - 1.3)
+    source = (x + 0.07, y + top + 0.8, x + right - 0.07, y + top + 1.8)
+    rect("m1", *drain)
+    rect("m1", *source)
+    # n-well ties over the source strap and along the left side, so no part of the p+ is 20 um from a tie
+    middle = x + right / 2
+    device("ntap1", middle - 0.5, y + top + 2.4, w="1u", l="1u")
+    rect("m1", middle - 0.42, y + top + 1.8, middle + 0.42, y + top + 2.5)
+    device("ntap1", x - 1.9, y + 1.0, w="0.78u", l=f"{top - 2.0}u")
+    rect("m1", x - 1.76, y + top - 1.5, x - 1.26, y + top + 1.8)
+    rect("m1", x - 1.76, y + top + 0.8, x + 0.07, y + top + 1.8)
+    rect("tgo", x - 1.7, y - 0.9, x + right + 1.7, y + 0.1)
+    rect("nwell", x - 2.3, y - 1.1, x + right + 1.9, y + top + 3.9)
+    return {"drain": drain, "source": source, "pads": pads}
 
 
 def cascode(x, y, w, ng, source_left=True):
@@ -467,10 +500,17 @@ vbn, filtered = resistor(120, MIRROR_BASE - 0.885 - 0.28, 4, 0.885)
 stack(*filtered, "m1", "m3")
 # cascode gate divider, RD2 standing on the ground strap
 _, divider_low = resistor(143, Y_TAIL_RES, 0.5, 33.19)
-divider_mid, divider_top = resistor(143, 40.6, 0.5, 4.73)
+divider_mid, divider_top = resistor(143, 40.6, 0.5, 4.425)
 rect("m1", divider_low[0], divider_low[1], divider_mid[2], divider_mid[3])
-rect("m2", 143.0, divider_top[1], 143.5, VCC_STRAP[0] + 1)
+# RD1 reaches VCC through the header, which stands in the free column above it
+switch = header(139.3, 68.0, 40, 2)
+drain, source = switch["drain"], switch["source"]
+rect("m1", drain[2], drain[1], 143.5, drain[3])
+rect("m2", 143.0, divider_top[1], 143.5, drain[3])
 cuts("via1", *divider_top)
+cuts("via1", 143.0, drain[1], 143.5, drain[3])
+rect("m2", source[0] + 0.4, source[1], source[2] - 0.4, VCC_STRAP[0] + 1)
+cuts("via1", source[0] + 0.4, source[1], source[2] - 0.4, source[3])
 via(143.25, (divider_low[1] + divider_mid[3]) / 2, "m1", "m4")
 riser(143.25, CASCODE_GATE, (divider_low[1] + divider_mid[3]) / 2)
 via(143.25, CASCODE_GATE, "m3", "m4")
@@ -590,6 +630,8 @@ label("IN", "m5", 88.0 + 8.0, CAP_BIAS + 8.0)
 for name, q in (("VIP", follow_1), ("VIN", follow_2), ("VQP", follow_3), ("VQN", follow_4)):
     label(name, "m2", q["mid"], sum(q["e"]) / 2)
 label("VBN", "m1", (vbn[0] + vbn[2]) / 2, (vbn[1] + vbn[3]) / 2)
+pad = switch["pads"][1]
+label("ENABLE_BAR", "m3", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
 label("VCC", "m2", 152, sum(VCC_STRAP) / 2)
 label("GND", "m1", 152, sum(GND_STRAP) / 2)
 

@@ -614,7 +614,7 @@ C {lab_pin.sym} -150 1800 3 0 {name=l920 lab=footer_q}
 N -150 1880 -150 1900 {}
 C {lab_pin.sym} -150 1900 1 0 {name=l921 lab=GND}
 T {Q footer, off with the channel} -700 1690 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 4250 1560 0 0 {name=RVX w=1e-6 l=26.19e-6 model=rppd body=GND spiceprefix=X b=5 m=1}
+C {sg13g2_pr/rppd.sym} 4250 1560 0 0 {name=RVX w=1e-6 l=12.9e-6 model=rppd body=GND spiceprefix=X b=11 m=1}
 N 4250 1530 4250 1510 {}
 C {lab_pin.sym} 4250 1510 3 0 {name=l922 lab=reference_footer}
 N 4250 1590 4250 1610 {}
