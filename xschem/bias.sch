@@ -112,111 +112,82 @@ N 2220 350 2220 370 {}
 C {lab_pin.sym} 2220 370 1 0 {name=l109 lab=GND}
 N 2220 320 2240 320 {}
 C {lab_pin.sym} 2240 320 0 1 {name=l110 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2450 150 0 0 {name=MPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2470 120 2470 100 {}
-C {lab_pin.sym} 2470 100 3 0 {name=l111 lab=VDD}
-N 2430 150 2410 150 {}
-C {lab_pin.sym} 2410 150 0 0 {name=l112 lab=core_off}
-N 2470 180 2470 200 {}
-C {lab_pin.sym} 2470 200 1 0 {name=l113 lab=core_on}
-N 2470 150 2490 150 {}
-C {lab_pin.sym} 2490 150 0 1 {name=l114 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 320 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2470 290 2470 270 {}
-C {lab_pin.sym} 2470 270 3 0 {name=l115 lab=core_on}
-N 2430 320 2410 320 {}
-C {lab_pin.sym} 2410 320 0 0 {name=l116 lab=core_off}
-N 2470 350 2470 370 {}
-C {lab_pin.sym} 2470 370 1 0 {name=l117 lab=GND}
-N 2470 320 2490 320 {}
-C {lab_pin.sym} 2490 320 0 1 {name=l118 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2750 150 0 0 {name=MLP1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2770 120 2770 100 {}
-C {lab_pin.sym} 2770 100 3 0 {name=l119 lab=VCC}
-N 2730 150 2710 150 {}
-C {lab_pin.sym} 2710 150 0 0 {name=l120 lab=shift_b}
-N 2770 180 2770 200 {}
-C {lab_pin.sym} 2770 200 1 0 {name=l121 lab=shift_a}
-N 2770 150 2790 150 {}
-C {lab_pin.sym} 2790 150 0 1 {name=l122 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 320 0 0 {name=MLN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2750 100 0 0 {name=RLS w=0.5e-6 l=195e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+N 2750 70 2750 50 {}
+C {lab_pin.sym} 2750 50 3 0 {name=l111 lab=VCC}
+N 2750 130 2750 150 {}
+C {lab_pin.sym} 2750 150 1 0 {name=l112 lab=level_bar}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2750 320 0 0 {name=MLN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2770 290 2770 270 {}
-C {lab_pin.sym} 2770 270 3 0 {name=l123 lab=shift_a}
+C {lab_pin.sym} 2770 270 3 0 {name=l113 lab=level_bar}
 N 2730 320 2710 320 {}
-C {lab_pin.sym} 2710 320 0 0 {name=l124 lab=core_on}
+C {lab_pin.sym} 2710 320 0 0 {name=l114 lab=enable_in}
 N 2770 350 2770 370 {}
-C {lab_pin.sym} 2770 370 1 0 {name=l125 lab=GND}
+C {lab_pin.sym} 2770 370 1 0 {name=l115 lab=GND}
 N 2770 320 2790 320 {}
-C {lab_pin.sym} 2790 320 0 1 {name=l126 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 150 0 0 {name=MLP2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 3020 120 3020 100 {}
-C {lab_pin.sym} 3020 100 3 0 {name=l127 lab=VCC}
-N 2980 150 2960 150 {}
-C {lab_pin.sym} 2960 150 0 0 {name=l128 lab=shift_a}
-N 3020 180 3020 200 {}
-C {lab_pin.sym} 3020 200 1 0 {name=l129 lab=shift_b}
-N 3020 150 3040 150 {}
-C {lab_pin.sym} 3040 150 0 1 {name=l130 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 320 0 0 {name=MLN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 3020 290 3020 270 {}
-C {lab_pin.sym} 3020 270 3 0 {name=l131 lab=shift_b}
-N 2980 320 2960 320 {}
-C {lab_pin.sym} 2960 320 0 0 {name=l132 lab=core_off}
-N 3020 350 3020 370 {}
-C {lab_pin.sym} 3020 370 1 0 {name=l133 lab=GND}
-N 3020 320 3040 320 {}
-C {lab_pin.sym} 3040 320 0 1 {name=l134 lab=GND}
+C {lab_pin.sym} 2790 320 0 1 {name=l116 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3250 150 0 0 {name=MBP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3270 120 3270 100 {}
-C {lab_pin.sym} 3270 100 3 0 {name=l135 lab=VCC}
+C {lab_pin.sym} 3270 100 3 0 {name=l117 lab=VCC}
 N 3230 150 3210 150 {}
-C {lab_pin.sym} 3210 150 0 0 {name=l136 lab=shift_a}
+C {lab_pin.sym} 3210 150 0 0 {name=l118 lab=level_bar}
 N 3270 180 3270 200 {}
-C {lab_pin.sym} 3270 200 1 0 {name=l137 lab=ENABLE}
+C {lab_pin.sym} 3270 200 1 0 {name=l119 lab=ENABLE}
 N 3270 150 3290 150 {}
-C {lab_pin.sym} 3290 150 0 1 {name=l138 lab=VCC}
+C {lab_pin.sym} 3290 150 0 1 {name=l120 lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3250 320 0 0 {name=MBN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3270 290 3270 270 {}
-C {lab_pin.sym} 3270 270 3 0 {name=l139 lab=ENABLE}
+C {lab_pin.sym} 3270 270 3 0 {name=l121 lab=ENABLE}
 N 3230 320 3210 320 {}
-C {lab_pin.sym} 3210 320 0 0 {name=l140 lab=shift_a}
+C {lab_pin.sym} 3210 320 0 0 {name=l122 lab=level_bar}
 N 3270 350 3270 370 {}
-C {lab_pin.sym} 3270 370 1 0 {name=l141 lab=GND}
+C {lab_pin.sym} 3270 370 1 0 {name=l123 lab=GND}
 N 3270 320 3290 320 {}
-C {lab_pin.sym} 3290 320 0 1 {name=l142 lab=GND}
+C {lab_pin.sym} 3290 320 0 1 {name=l124 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 150 0 0 {name=MBP2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3520 120 3520 100 {}
-C {lab_pin.sym} 3520 100 3 0 {name=l143 lab=VCC}
+C {lab_pin.sym} 3520 100 3 0 {name=l125 lab=VCC}
 N 3480 150 3460 150 {}
-C {lab_pin.sym} 3460 150 0 0 {name=l144 lab=shift_b}
+C {lab_pin.sym} 3460 150 0 0 {name=l126 lab=ENABLE}
 N 3520 180 3520 200 {}
-C {lab_pin.sym} 3520 200 1 0 {name=l145 lab=ENABLE_BAR}
+C {lab_pin.sym} 3520 200 1 0 {name=l127 lab=ENABLE_BAR}
 N 3520 150 3540 150 {}
-C {lab_pin.sym} 3540 150 0 1 {name=l146 lab=VCC}
+C {lab_pin.sym} 3540 150 0 1 {name=l128 lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 320 0 0 {name=MBN2 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3520 290 3520 270 {}
-C {lab_pin.sym} 3520 270 3 0 {name=l147 lab=ENABLE_BAR}
+C {lab_pin.sym} 3520 270 3 0 {name=l129 lab=ENABLE_BAR}
 N 3480 320 3460 320 {}
-C {lab_pin.sym} 3460 320 0 0 {name=l148 lab=shift_b}
+C {lab_pin.sym} 3460 320 0 0 {name=l130 lab=ENABLE}
 N 3520 350 3520 370 {}
-C {lab_pin.sym} 3520 370 1 0 {name=l149 lab=GND}
+C {lab_pin.sym} 3520 370 1 0 {name=l131 lab=GND}
 N 3520 320 3540 320 {}
-C {lab_pin.sym} 3540 320 0 1 {name=l150 lab=GND}
+C {lab_pin.sym} 3540 320 0 1 {name=l132 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -300 0 0 {name=MSB l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2220 -330 2220 -350 {}
-C {lab_pin.sym} 2220 -350 3 0 {name=l151 lab=IBIAS}
+C {lab_pin.sym} 2220 -350 3 0 {name=l133 lab=IBIAS}
 N 2180 -300 2160 -300 {}
-C {lab_pin.sym} 2160 -300 0 0 {name=l152 lab=shift_a}
+C {lab_pin.sym} 2160 -300 0 0 {name=l134 lab=level_bar}
 N 2220 -270 2220 -250 {}
-C {lab_pin.sym} 2220 -250 1 0 {name=l153 lab=GND}
+C {lab_pin.sym} 2220 -250 1 0 {name=l135 lab=GND}
 N 2220 -300 2240 -300 {}
-C {lab_pin.sym} 2240 -300 0 1 {name=l154 lab=GND}
+C {lab_pin.sym} 2240 -300 0 1 {name=l136 lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -300 0 0 {name=MSR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2520 -330 2520 -350 {}
-C {lab_pin.sym} 2520 -350 3 0 {name=l155 lab=IREF}
+C {lab_pin.sym} 2520 -350 3 0 {name=l137 lab=IREF}
 N 2480 -300 2460 -300 {}
-C {lab_pin.sym} 2460 -300 0 0 {name=l156 lab=core_off}
+C {lab_pin.sym} 2460 -300 0 0 {name=l138 lab=core_off}
 N 2520 -270 2520 -250 {}
-C {lab_pin.sym} 2520 -250 1 0 {name=l157 lab=GND}
+C {lab_pin.sym} 2520 -250 1 0 {name=l139 lab=GND}
 N 2520 -300 2540 -300 {}
-C {lab_pin.sym} 2540 -300 0 1 {name=l158 lab=GND}
+C {lab_pin.sym} 2540 -300 0 1 {name=l140 lab=GND}
+T {channel enable} 2000 -580 0 0 0.4 0.4 {}
+T {EN input, 20 kOhm like the DAC bits} 1880 330 0 0 0.3 0.3 {}
+T {level shift to VCC: 25 uA while enabled,} 2620 -40 0 0 0.3 0.3 {}
+T {none while off} 2620 -22 0 0 0.3 0.3 {}
+T {ENABLE for the modulator footers,} 3150 -40 0 0 0.3 0.3 {}
+T {ENABLE_BAR for the divider headers} 3150 -22 0 0 0.3 0.3 {}
+T {MBN2 long and narrow, so ENABLE_BAR} 3150 420 0 0 0.3 0.3 {}
+T {falls over about 100 ns and the vecgen} 3150 438 0 0 0.3 0.3 {}
+T {and outbuf cascodes come on after VBN} 3150 456 0 0 0.3 0.3 {}
+T {reference shunts while off. IBIAS sits near} 2100 -420 0 0 0.3 0.3 {}
+T {two VBE while on, so its shunt is hv} 2100 -402 0 0 0.3 0.3 {}

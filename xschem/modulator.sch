@@ -628,3 +628,12 @@ N 4470 1590 4470 1610 {}
 C {lab_pin.sym} 4470 1610 1 0 {name=l926 lab=GND}
 N 4470 1560 4490 1560 {}
 C {lab_pin.sym} 4490 1560 0 1 {name=l927 lab=GND}
+T {MH sources and RD on the footer; RD is 0.3 um} -700 558 0 0 0.3 0.3 {}
+T {short for the footer's 76 Ohm} -700 576 0 0 0.3 0.3 {}
+T {CFI slows the quad lines' rise when the footer} -700 860 0 0 0.3 0.3 {}
+T {opens, so switch_reference is up before them} -700 878 0 0 0.3 0.3 {}
+T {CFQ as CFI} -700 2010 0 0 0.3 0.3 {}
+T {RVX joins RVL while off: switch_reference} 4200 1360 0 0 0.3 0.3 {}
+T {rises to 0.77 VCC and the clamps hold shift_i} 4200 1378 0 0 0.3 0.3 {}
+T {mid-way, so neither the switches with their} 4200 1396 0 0 0.3 0.3 {}
+T {quad lines at VCC nor QTI passes 1.5 V} 4200 1414 0 0 0.3 0.3 {}
