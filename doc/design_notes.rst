@@ -449,3 +449,64 @@ A reference that loses its PTAT slope did not fail phase_error_sweep (model_chec
    code barely changes between the codes the states use. The planted fault is therefore a width
    slip on the MSB switch of dac5, which makes the DAC's weights themselves move with temperature
    and supply (8.67 deg at ss_hot and ss_cold).
+
+channel enable
+--------------
+
+hv NMOS footers on the 1.2 V enable too weak (own DC deck, every corner)
+   A footer under a bias divider has to pass up to 0.7 mA with a few tens of ohms across it. With
+   its gate at VDD an sg13_hv_nmos reads 4.9 kOhm um in triode at tt and 8.6 kOhm um at ss_hot, and
+   a 10 um device saturated at about 0.5 mA. With the gate at VCC it reads 1.8 kOhm um at tt and
+   2.7 kOhm um at ss_hot. The bias cell therefore shifts the enable to VCC (ENABLE and ENABLE_BAR),
+   and every switch in the RF cells is an hv device on those lines.
+
+Level-shift switches at 1.46 V with only the quad-line footers open (own DC deck, ff_cold)
+   Cutting the quad-line pull-downs leaves each quad line at VCC less its bleed drop, 2.54 V at
+   2.625 V, while shift_i sits a cold VBE under the 0.74 VCC drive lines. QSIP and QSII read
+   1.464 V. Lowering the drive lines instead would put QTI over 1.5 V at 105 C, because the two
+   share the line voltage with one VBE between them. RVL now ends on its own footer with RVX below
+   it, so while off switch_reference rises from 0.69 to 0.77 of VCC and the clamps lift shift_i:
+   1.379 V on the switches at ff_cold and 1.385 V on QTI at ff, 105 C and 2.625 V.
+
+Quad lines outran the clamp reference at EN's falling edge (own transient deck, ff_cold)
+   When the footer opens, the quad lines reach VCC in about 1.5 ns through their 1.5 kOhm pull-ups,
+   while switch_reference takes about 5 ns to rise through its 36 kOhm. QSIP read 1.459 V for that
+   moment. A 12 um cmim on each footer (CFI, CFQ) holds the lines until the reference is up, and
+   the worst switch reads 1.386 V through both edges. Larger caps slowed the lines' fall at the
+   rising edge instead (1.392 V with 16 um, 1.403 V with 25 um).
+
+vecgen mirrors at 1.47 V just after EN rose (own transient deck, ff, 105 C, 2.625 V)
+   The divider header came on within nanoseconds, so for the 100 ns or so until VBN returned, the
+   cascodes held the idle mirrors in the state met before the references start, for longer than on
+   the power-up ramp. QA1T and QA2T read 1.470 V, against 1.461 V on the ramp before the enable.
+   ENABLE_BAR now falls through a 0.5 by 20 um hv NMOS, so the headers come on over about 100 ns,
+   and the mirrors read 1.415 V (outbuf's 1.406 V).
+
+Internal enable net shorted to the ENABLE_BAR port (own DC deck, ff_cold)
+   The first bias schematic named an internal VDD net enable_bar beside the port ENABLE_BAR. SPICE
+   does not tell case apart, so two inverters drove one node, and the operating point at ff_cold
+   settled with ENABLE at 0.96 V and ENABLE_BAR at 0.62 V. The internal nets are now enable_in,
+   core_off and level_bar.
+
+vecgen header too far from an n-well tie (signoff run signoff/vecgen.toml, DRC LU.a)
+   The header's 20 um fingers had one ntap over their source end, 21 um from the far end of the p+.
+   A second ntap runs along the device's left side and joins the source strap.
+
+New guard rings on ground through the substrate only (signoff run signoff/modulator.toml, LVS)
+   The rings of MFI, MFQ and MFR reached the rest of GND only through the substrate. MFI's and
+   MFQ's rings drop to the ground track, and MFR's ring joins MFQ's below it.
+
+RVX folded differently in the schematic and the layout (signoff run signoff/modulator.toml, LVS)
+   The schematic held 26.19 um stripes with 5 bends, the script drew 12.9 um stripes with 11 bends
+   to fit over the clamp divider, and LVS compares the folded length. The schematic carries the
+   drawn l and b (the off-state reference ratio moves from 0.771 to 0.773).
+
+The enable logic added a fifth of the operating-point iterations (channel_cal's calibration deck, tt)
+   The calibration deck of channel_cal took 25213 Newton iterations against 20805 before the enable
+   (84 to 99 s against 58 to 60 s of ngspice time, on a loaded machine). Tying ENABLE and
+   ENABLE_BAR to the rails inside the bias cell gave 16390, and the level shifter, the ENABLE
+   inverter and the footers each added about a third of the difference. Replacing the first
+   cross-coupled level shifter by a resistor-loaded one removed three MOS devices and left the count
+   unchanged (25527). This is not fixed here. Each operating point of the deck falls back to gmin
+   stepping, in which the switching nodes take extra steps, so the bench's operating-point options
+   are the place to recover it.

@@ -1,7 +1,7 @@
 * tamebeam receive channel: leaf cells wired, with the peaking coils and wire estimates between them
 .subckt tamebeam_channel rfin outp outn range en i0 i1 i2 i3 i4 ipol q0 q1 q2 q3 q4 qpol ibias iref vcc vdd gnd
 
-* references
+* references, and the enable lines on VCC
 xbias ibias iref en vbn vgdac enable enable_bar vcc vdd gnd bias
 
 * RF path
