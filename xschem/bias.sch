@@ -89,99 +89,121 @@ C {lab_pin.sym} 390 -330 0 0 {name=l3 lab=GND}
 C {lab_pin.sym} 390 -210 0 0 {name=l4 lab=GND}
 C {lab_wire.sym} 480 -210 0 1 {name=l5 lab=ref_base}
 C {lab_pin.sym} 706 -355 0 1 {name=l6 lab=GND}
-C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=RIN w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-N 2000 220 2000 200 {}
-C {lab_pin.sym} 2000 200 3 0 {name=l101 lab=EN}
-N 2000 280 2000 300 {}
-C {lab_pin.sym} 2000 300 1 0 {name=l102 lab=enable_in}
+C {sg13g2_pr/rppd.sym} 1850 250 0 0 {name=RIN w=1e-6 l=77.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+N 1850 220 1850 200 {}
+N 1850 200 1890 200 {}
+C {lab_pin.sym} 1890 200 0 1 {name=l101 lab=EN}
+N 1850 280 1850 300 {}
+N 1850 300 1890 300 {}
+C {lab_pin.sym} 1890 300 0 1 {name=l102 lab=enable_in}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 150 0 0 {name=MPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 120 2220 100 {}
-C {lab_pin.sym} 2220 100 3 0 {name=l103 lab=VDD}
+N 2220 100 2260 100 {}
+C {lab_pin.sym} 2260 100 0 1 {name=l103 lab=VDD}
 N 2180 150 2160 150 {}
 C {lab_pin.sym} 2160 150 0 0 {name=l104 lab=enable_in}
 N 2220 180 2220 200 {}
-C {lab_pin.sym} 2220 200 1 0 {name=l105 lab=core_off}
-N 2220 150 2240 150 {}
-C {lab_pin.sym} 2240 150 0 1 {name=l106 lab=VDD}
+N 2220 200 2260 200 {}
+C {lab_pin.sym} 2260 200 0 1 {name=l105 lab=core_off}
+N 2220 150 2260 150 {}
+C {lab_pin.sym} 2260 150 0 1 {name=l106 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 320 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2220 290 2220 270 {}
-C {lab_pin.sym} 2220 270 3 0 {name=l107 lab=core_off}
+N 2220 270 2260 270 {}
+C {lab_pin.sym} 2260 270 0 1 {name=l107 lab=core_off}
 N 2180 320 2160 320 {}
 C {lab_pin.sym} 2160 320 0 0 {name=l108 lab=enable_in}
 N 2220 350 2220 370 {}
-C {lab_pin.sym} 2220 370 1 0 {name=l109 lab=GND}
-N 2220 320 2240 320 {}
-C {lab_pin.sym} 2240 320 0 1 {name=l110 lab=GND}
+N 2220 370 2260 370 {}
+C {lab_pin.sym} 2260 370 0 1 {name=l109 lab=GND}
+N 2220 320 2260 320 {}
+C {lab_pin.sym} 2260 320 0 1 {name=l110 lab=GND}
 C {sg13g2_pr/rppd.sym} 2750 100 0 0 {name=RLS w=0.5e-6 l=195e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 N 2750 70 2750 50 {}
-C {lab_pin.sym} 2750 50 3 0 {name=l111 lab=VCC}
+N 2750 50 2790 50 {}
+C {lab_pin.sym} 2790 50 0 1 {name=l111 lab=VCC}
 N 2750 130 2750 150 {}
-C {lab_pin.sym} 2750 150 1 0 {name=l112 lab=level_bar}
+N 2750 150 2790 150 {}
+C {lab_pin.sym} 2790 150 0 1 {name=l112 lab=level_bar}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2750 320 0 0 {name=MLN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2770 290 2770 270 {}
-C {lab_pin.sym} 2770 270 3 0 {name=l113 lab=level_bar}
+N 2770 270 2810 270 {}
+C {lab_pin.sym} 2810 270 0 1 {name=l113 lab=level_bar}
 N 2730 320 2710 320 {}
 C {lab_pin.sym} 2710 320 0 0 {name=l114 lab=enable_in}
 N 2770 350 2770 370 {}
-C {lab_pin.sym} 2770 370 1 0 {name=l115 lab=GND}
-N 2770 320 2790 320 {}
-C {lab_pin.sym} 2790 320 0 1 {name=l116 lab=GND}
+N 2770 370 2810 370 {}
+C {lab_pin.sym} 2810 370 0 1 {name=l115 lab=GND}
+N 2770 320 2810 320 {}
+C {lab_pin.sym} 2810 320 0 1 {name=l116 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3250 150 0 0 {name=MBP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3270 120 3270 100 {}
-C {lab_pin.sym} 3270 100 3 0 {name=l117 lab=VCC}
+N 3270 100 3310 100 {}
+C {lab_pin.sym} 3310 100 0 1 {name=l117 lab=VCC}
 N 3230 150 3210 150 {}
 C {lab_pin.sym} 3210 150 0 0 {name=l118 lab=level_bar}
 N 3270 180 3270 200 {}
-C {lab_pin.sym} 3270 200 1 0 {name=l119 lab=ENABLE}
-N 3270 150 3290 150 {}
-C {lab_pin.sym} 3290 150 0 1 {name=l120 lab=VCC}
+N 3270 200 3310 200 {}
+C {lab_pin.sym} 3310 200 0 1 {name=l119 lab=ENABLE}
+N 3270 150 3310 150 {}
+C {lab_pin.sym} 3310 150 0 1 {name=l120 lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3250 320 0 0 {name=MBN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3270 290 3270 270 {}
-C {lab_pin.sym} 3270 270 3 0 {name=l121 lab=ENABLE}
+N 3270 270 3310 270 {}
+C {lab_pin.sym} 3310 270 0 1 {name=l121 lab=ENABLE}
 N 3230 320 3210 320 {}
 C {lab_pin.sym} 3210 320 0 0 {name=l122 lab=level_bar}
 N 3270 350 3270 370 {}
-C {lab_pin.sym} 3270 370 1 0 {name=l123 lab=GND}
-N 3270 320 3290 320 {}
-C {lab_pin.sym} 3290 320 0 1 {name=l124 lab=GND}
+N 3270 370 3310 370 {}
+C {lab_pin.sym} 3310 370 0 1 {name=l123 lab=GND}
+N 3270 320 3310 320 {}
+C {lab_pin.sym} 3310 320 0 1 {name=l124 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 150 0 0 {name=MBP2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3520 120 3520 100 {}
-C {lab_pin.sym} 3520 100 3 0 {name=l125 lab=VCC}
+N 3520 100 3560 100 {}
+C {lab_pin.sym} 3560 100 0 1 {name=l125 lab=VCC}
 N 3480 150 3460 150 {}
 C {lab_pin.sym} 3460 150 0 0 {name=l126 lab=ENABLE}
 N 3520 180 3520 200 {}
-C {lab_pin.sym} 3520 200 1 0 {name=l127 lab=ENABLE_BAR}
-N 3520 150 3540 150 {}
-C {lab_pin.sym} 3540 150 0 1 {name=l128 lab=VCC}
+N 3520 200 3560 200 {}
+C {lab_pin.sym} 3560 200 0 1 {name=l127 lab=ENABLE_BAR}
+N 3520 150 3560 150 {}
+C {lab_pin.sym} 3560 150 0 1 {name=l128 lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 320 0 0 {name=MBN2 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3520 290 3520 270 {}
-C {lab_pin.sym} 3520 270 3 0 {name=l129 lab=ENABLE_BAR}
+N 3520 270 3560 270 {}
+C {lab_pin.sym} 3560 270 0 1 {name=l129 lab=ENABLE_BAR}
 N 3480 320 3460 320 {}
 C {lab_pin.sym} 3460 320 0 0 {name=l130 lab=ENABLE}
 N 3520 350 3520 370 {}
-C {lab_pin.sym} 3520 370 1 0 {name=l131 lab=GND}
-N 3520 320 3540 320 {}
-C {lab_pin.sym} 3540 320 0 1 {name=l132 lab=GND}
+N 3520 370 3560 370 {}
+C {lab_pin.sym} 3560 370 0 1 {name=l131 lab=GND}
+N 3520 320 3560 320 {}
+C {lab_pin.sym} 3560 320 0 1 {name=l132 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -300 0 0 {name=MSB l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2220 -330 2220 -350 {}
-C {lab_pin.sym} 2220 -350 3 0 {name=l133 lab=IBIAS}
+N 2220 -350 2260 -350 {}
+C {lab_pin.sym} 2260 -350 0 1 {name=l133 lab=IBIAS}
 N 2180 -300 2160 -300 {}
 C {lab_pin.sym} 2160 -300 0 0 {name=l134 lab=level_bar}
 N 2220 -270 2220 -250 {}
-C {lab_pin.sym} 2220 -250 1 0 {name=l135 lab=GND}
-N 2220 -300 2240 -300 {}
-C {lab_pin.sym} 2240 -300 0 1 {name=l136 lab=GND}
+N 2220 -250 2260 -250 {}
+C {lab_pin.sym} 2260 -250 0 1 {name=l135 lab=GND}
+N 2220 -300 2260 -300 {}
+C {lab_pin.sym} 2260 -300 0 1 {name=l136 lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -300 0 0 {name=MSR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2520 -330 2520 -350 {}
-C {lab_pin.sym} 2520 -350 3 0 {name=l137 lab=IREF}
+N 2520 -350 2560 -350 {}
+C {lab_pin.sym} 2560 -350 0 1 {name=l137 lab=IREF}
 N 2480 -300 2460 -300 {}
 C {lab_pin.sym} 2460 -300 0 0 {name=l138 lab=core_off}
 N 2520 -270 2520 -250 {}
-C {lab_pin.sym} 2520 -250 1 0 {name=l139 lab=GND}
-N 2520 -300 2540 -300 {}
-C {lab_pin.sym} 2540 -300 0 1 {name=l140 lab=GND}
+N 2520 -250 2560 -250 {}
+C {lab_pin.sym} 2560 -250 0 1 {name=l139 lab=GND}
+N 2520 -300 2560 -300 {}
+C {lab_pin.sym} 2560 -300 0 1 {name=l140 lab=GND}
 T {channel enable} 2000 -580 0 0 0.4 0.4 {}
-T {EN input, 20 kOhm like the DAC bits} 1880 330 0 0 0.3 0.3 {}
+T {EN input, 20 kOhm like the DAC bits} 1760 330 0 0 0.3 0.3 {}
 T {level shift to VCC: 25 uA while enabled,} 2620 -40 0 0 0.3 0.3 {}
 T {none while off} 2620 -22 0 0 0.3 0.3 {}
 T {ENABLE for the modulator footers,} 3150 -40 0 0 0.3 0.3 {}

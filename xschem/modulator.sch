@@ -586,48 +586,60 @@ N 4050 1650 4050 1680 {}
 C {lab_pin.sym} 4050 1680 1 0 {name=l909 lab=reference_footer}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 700 0 0 {name=MFI l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -380 670 -380 650 {}
-C {lab_pin.sym} -380 650 3 0 {name=l910 lab=footer_i}
+N -380 650 -340 650 {}
+C {lab_pin.sym} -340 650 0 1 {name=l910 lab=footer_i}
 N -420 700 -440 700 {}
 C {lab_pin.sym} -440 700 0 0 {name=l911 lab=ENABLE}
 N -380 730 -380 750 {}
-C {lab_pin.sym} -380 750 1 0 {name=l912 lab=GND}
-N -380 700 -360 700 {}
-C {lab_pin.sym} -360 700 0 1 {name=l913 lab=GND}
+N -380 750 -340 750 {}
+C {lab_pin.sym} -340 750 0 1 {name=l912 lab=GND}
+N -380 700 -340 700 {}
+C {lab_pin.sym} -340 700 0 1 {name=l913 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} -150 700 0 0 {name=CFI model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N -150 670 -150 650 {}
-C {lab_pin.sym} -150 650 3 0 {name=l914 lab=footer_i}
+N -150 650 -110 650 {}
+C {lab_pin.sym} -110 650 0 1 {name=l914 lab=footer_i}
 N -150 730 -150 750 {}
-C {lab_pin.sym} -150 750 1 0 {name=l915 lab=GND}
+N -150 750 -110 750 {}
+C {lab_pin.sym} -110 750 0 1 {name=l915 lab=GND}
 T {I footer, off with the channel} -700 540 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 1850 0 0 {name=MFQ l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -380 1820 -380 1800 {}
-C {lab_pin.sym} -380 1800 3 0 {name=l916 lab=footer_q}
+N -380 1800 -340 1800 {}
+C {lab_pin.sym} -340 1800 0 1 {name=l916 lab=footer_q}
 N -420 1850 -440 1850 {}
 C {lab_pin.sym} -440 1850 0 0 {name=l917 lab=ENABLE}
 N -380 1880 -380 1900 {}
-C {lab_pin.sym} -380 1900 1 0 {name=l918 lab=GND}
-N -380 1850 -360 1850 {}
-C {lab_pin.sym} -360 1850 0 1 {name=l919 lab=GND}
+N -380 1900 -340 1900 {}
+C {lab_pin.sym} -340 1900 0 1 {name=l918 lab=GND}
+N -380 1850 -340 1850 {}
+C {lab_pin.sym} -340 1850 0 1 {name=l919 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} -150 1850 0 0 {name=CFQ model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N -150 1820 -150 1800 {}
-C {lab_pin.sym} -150 1800 3 0 {name=l920 lab=footer_q}
+N -150 1800 -110 1800 {}
+C {lab_pin.sym} -110 1800 0 1 {name=l920 lab=footer_q}
 N -150 1880 -150 1900 {}
-C {lab_pin.sym} -150 1900 1 0 {name=l921 lab=GND}
+N -150 1900 -110 1900 {}
+C {lab_pin.sym} -110 1900 0 1 {name=l921 lab=GND}
 T {Q footer, off with the channel} -700 1690 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 4250 1560 0 0 {name=RVX w=1e-6 l=12.9e-6 model=rppd body=GND spiceprefix=X b=11 m=1}
 N 4250 1530 4250 1510 {}
-C {lab_pin.sym} 4250 1510 3 0 {name=l922 lab=reference_footer}
+N 4250 1510 4290 1510 {}
+C {lab_pin.sym} 4290 1510 0 1 {name=l922 lab=reference_footer}
 N 4250 1590 4250 1610 {}
-C {lab_pin.sym} 4250 1610 1 0 {name=l923 lab=GND}
+N 4250 1610 4290 1610 {}
+C {lab_pin.sym} 4290 1610 0 1 {name=l923 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4450 1560 0 0 {name=MFR l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4470 1530 4470 1510 {}
-C {lab_pin.sym} 4470 1510 3 0 {name=l924 lab=reference_footer}
+N 4470 1510 4510 1510 {}
+C {lab_pin.sym} 4510 1510 0 1 {name=l924 lab=reference_footer}
 N 4430 1560 4410 1560 {}
 C {lab_pin.sym} 4410 1560 0 0 {name=l925 lab=ENABLE}
 N 4470 1590 4470 1610 {}
-C {lab_pin.sym} 4470 1610 1 0 {name=l926 lab=GND}
-N 4470 1560 4490 1560 {}
-C {lab_pin.sym} 4490 1560 0 1 {name=l927 lab=GND}
+N 4470 1610 4510 1610 {}
+C {lab_pin.sym} 4510 1610 0 1 {name=l926 lab=GND}
+N 4470 1560 4510 1560 {}
+C {lab_pin.sym} 4510 1560 0 1 {name=l927 lab=GND}
 T {MH sources and RD on the footer; RD is 0.3 um} -700 558 0 0 0.3 0.3 {}
 T {short for the footer's 76 Ohm} -700 576 0 0 0.3 0.3 {}
 T {CFI slows the quad lines' rise when the footer} -700 860 0 0 0.3 0.3 {}

@@ -10,7 +10,7 @@ C {iopin.sym} 1100 -540 0 0 {name=p2 lab=INN}
 C {iopin.sym} -1100 -460 0 1 {name=p3 lab=OUTP}
 C {iopin.sym} 1100 -460 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -150 -300 0 1 {name=p5 lab=VBN}
-C {iopin.sym} -150 -250 0 1 {name=p8 lab=ENABLE_BAR}
+C {iopin.sym} -150 -350 0 1 {name=p8 lab=ENABLE_BAR}
 C {iopin.sym} -1100 -640 0 1 {name=p6 lab=VCC}
 C {iopin.sym} -1100 0 0 1 {name=p7 lab=GND}
 C {sg13g2_pr/rppd.sym} 0 -270 0 0 {name=RF1 w=4e-6 l=0.885e-6 model=rppd body=GND spiceprefix=X b=0 m=1}

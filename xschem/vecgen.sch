@@ -106,8 +106,8 @@ T {cascode gate at 0.87 VCC. It comes} 1840 -1800 0 0 0.3 0.3 {}
 T {from VCC rather than VBN, so the} 1840 -1782 0 0 0.3 0.3 {}
 T {cascodes hold every mirror under} 1840 -1764 0 0 0.3 0.3 {}
 T {1.5 V VCE with the references off} 1840 -1746 0 0 0.3 0.3 {}
-T {base bias, one mirror unit through} 2200 -1920 0 0 0.3 0.3 {}
-T {720 Ohm and 600 Ohm below VCC} 2200 -1902 0 0 0.3 0.3 {}
+T {base bias, one mirror unit through} 2280 -1920 0 0 0.3 0.3 {}
+T {720 Ohm and 600 Ohm below VCC} 2280 -1902 0 0 0.3 0.3 {}
 T {A1 tail, ten units with a cascode} 560 -1230 0 0 0.3 0.3 {}
 T {VIP current source, five units with a cascode.} 1080 -1230 0 0 0.3 0.3 {}
 T {150 Ohm ahead of the cascode hides its drain} 1080 -1212 0 0 0.3 0.3 {}
@@ -524,6 +524,6 @@ C {lab_pin.sym} 2180 -1900 0 1 {name=l901 lab=VCC}
 N 2110 -1900 2080 -1900 {}
 C {lab_pin.sym} 2080 -1900 0 0 {name=l902 lab=ENABLE_BAR}
 C {lab_wire.sym} 2150 -1855 0 1 {name=l903 lab=divider_top}
-T {divider header, off with the channel:} 2200 -1836 0 0 0.3 0.3 {}
-T {the cascodes open and the bleeds stop.} 2200 -1818 0 0 0.3 0.3 {}
-T {RD1 is short by its 165 Ohm} 2200 -1800 0 0 0.3 0.3 {}
+T {divider header, off with the channel:} 2280 -1856 0 0 0.3 0.3 {}
+T {the cascodes open and the bleeds stop.} 2280 -1838 0 0 0.3 0.3 {}
+T {RD1 is short by its 165 Ohm} 2280 -1820 0 0 0.3 0.3 {}
