@@ -18,7 +18,7 @@ xnext_p outp vcc 0 next_stage
 xnext_n outn vcc 0 next_stage
 
 * enabled, high range, both DACs at code 31
-ven en 0 dc {vdd_lv}
+xbuffer_en en vdd vdd 0 sg13g2_buf_1
 vrange range 0 dc {vdd_lv}
 vi0 i0 0 dc {vdd_lv}
 vi1 i1 0 dc {vdd_lv}

@@ -76,11 +76,12 @@ def circuit(here: dict, bits: str = "dc", rf: str = "ac") -> str:
         "xpad rfin 0 cparasitic c=40f",
         "",
         "* channel and its next stage",
-        "xdut rfin outp outn range " + " ".join(BITS) + " ibias iref vcc vdd 0 tamebeam_channel",
+        "xdut rfin outp outn range en " + " ".join(BITS) + " ibias iref vcc vdd 0 tamebeam_channel",
         "xnext_p outp vcc 0 next_stage",
         "xnext_n outn vcc 0 next_stage",
     ]
     if bits == "dc":
+        text += ["", "* enabled through the kit's buffer", "xbuffer_en en vdd vdd 0 sg13g2_buf_1"]
         text += ["", "* range and DAC bits", "vrange range 0 dc 0"]
         text += [f"v{bit} {bit} 0 dc 0" for bit in BITS]
     return "\n".join(text) + "\n"

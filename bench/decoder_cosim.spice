@@ -13,7 +13,7 @@ vrf emf 0 dc 0
 rsrc emf rfin 50
 xpad rfin 0 cparasitic c=40f
 
-xdut rfin outp outn range i0 i1 i2 i3 i4 ipol q0 q1 q2 q3 q4 qpol ibias iref vcc vdd 0 tamebeam_channel
+xdut rfin outp outn range en i0 i1 i2 i3 i4 ipol q0 q1 q2 q3 q4 qpol ibias iref vcc vdd 0 tamebeam_channel
 xnext_p outp vcc 0 next_stage
 xnext_n outn vcc 0 next_stage
 

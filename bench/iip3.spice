@@ -15,9 +15,12 @@ vtone2 emf emf1 sin(0 2m 24.25g)
 rsrc emf rfin 50
 xpad rfin 0 cparasitic c=40f
 
-xdut rfin outp outn range i0 i1 i2 i3 i4 ipol q0 q1 q2 q3 q4 qpol ibias iref vcc vdd 0 tamebeam_channel
+xdut rfin outp outn range en i0 i1 i2 i3 i4 ipol q0 q1 q2 q3 q4 qpol ibias iref vcc vdd 0 tamebeam_channel
 xnext_p outp vcc 0 next_stage
 xnext_n outn vcc 0 next_stage
+
+* enabled through the kit's buffer
+xbuffer_en en vdd vdd 0 sg13g2_buf_1
 
 * low range, I and Q at code 24
 vrange range 0 dc 0

@@ -1,4 +1,5 @@
-"""stress: power-up with the references late, codes 0/0 and 31/31, both polarities, then large tones in both ranges.
+"""stress: power-up with the references late, codes 0/0 and 31/31, both polarities, large tones in both ranges,
+then EN low for 2 us and the wake-up.
 
 Every HBT's collector-emitter voltage and every low-voltage MOS terminal pair is watched over
 the whole run."""
@@ -28,8 +29,13 @@ LOW_RANGE_AT = 700 * NS
 LOW_TONE = (720 * NS, 722.5 * NS, -15.0)
 HIGH_RANGE_AT = 760 * NS
 HIGH_TONE = (780 * NS, 782.5 * NS, -30.0)
-STOP = 784 * NS
-OPERATING = [(550 * NS, 600 * NS), (680 * NS, 700 * NS), (721 * NS, 722.5 * NS), (781 * NS, 782.5 * NS)]
+# EN is high from power-up, as a decoder may leave it before its first reset, then low with every bit
+# set and high again; the run ends once the wake-up is over
+EN_OFF_AT = 800 * NS
+EN_ON_AT = 2800 * NS
+STOP = 4800 * NS
+OPERATING = [(550 * NS, 600 * NS), (680 * NS, 700 * NS), (721 * NS, 722.5 * NS), (781 * NS, 782.5 * NS),
+             (4700 * NS, 4800 * NS)]
 
 
 def peak_emf(dbm: float) -> float:
@@ -78,10 +84,11 @@ def main() -> int:
             sources.append(step_source(f"v{bit}", f"drive_{bit}", [(0, 0), (POLARITY_AT, level)]))
         else:
             sources.append(step_source(f"v{bit}", f"drive_{bit}", [(0, 0), (FULL_CODE_AT, level)]))
-    for pin in ["range"] + BITS:
+    sources.append(step_source("ven", "drive_en", [(0, level), (EN_OFF_AT, 0), (EN_ON_AT, level)]))
+    for pin in ["range", "en"] + BITS:
         sources.append(f"xbuffer_{pin} {pin} drive_{pin} vdd 0 sg13g2_buf_1")
 
-    top = ["rfin", "outp", "outn", "range"] + BITS + ["ibias", "iref", "vcc", "vdd", "0"]
+    top = ["rfin", "outp", "outn", "range", "en"] + BITS + ["ibias", "iref", "vcc", "vdd", "0"]
     devices = channel_devices(here["netlist"], ROOT / "spice" / "tamebeam_channel.spice", top)
     hbts = [(path, nodes) for kind, path, nodes in devices if kind == "hbt"]
     mos = [(path, nodes) for kind, path, nodes in devices if kind == "lv"]
