@@ -98,9 +98,9 @@ T {cascode_gate, so that Q8 stays under} 1690 -1068 0 0 0.3 0.3 {}
 T {1.5 V while the references start} 1690 -1050 0 0 0.3 0.3 {}
 T {PMOS mirror, 34 uA a finger at 27 C,} 2120 -1330 0 0 0.3 0.3 {}
 T {M3 alone for the low range} 2120 -1312 0 0 0.3 0.3 {}
-T {Q2 replica, four units against Q2's ten, R19 at 2.5 times R18.} 2120 -1140
-T {Each unit draws its own area mismatch, and a single Q2 and Q7} 2120 -1122
-T {moved the range step by 0.5 dB (one sigma) at ss_hot} 2120 -1104 0 0 0.3 0.3 {}
+T {Q2 replica, four units against Q2's ten, R19 at 2.5 times R18.} 2190 -1280 0 0 0.3 0.3 {}
+T {Each unit draws its own area mismatch, and a single Q2 and Q7} 2190 -1262 0 0 0.3 0.3 {}
+T {moved the range step by 0.5 dB (one sigma) at ss_hot} 2190 -1244 0 0 0.3 0.3 {}
 T {Q3 base at about VCC/2 + VBE from a divider} 3080 -1300 0 0 0.3 0.3 {}
 T {with two diodes, so Q2 sits near VCC/2 with or} 3080 -1282 0 0 0.3 0.3 {}
 T {without current. C9 and C6 split the bypass so} 3080 -1264 0 0 0.3 0.3 {}
