@@ -59,6 +59,7 @@ Pin             Direction  Level                                                
 RFIN            in         0 V DC, through the input coil to GND                                   antenna input, 50 Ohm
 OUTP, OUTN      out        about 1.3 to 1.8 V DC                                                   differential output into the next stage's input (400 fF coupling into a common-emitter stage on the benches)
 RANGE           in         0 or VDD                                                                VDD selects the high range
+EN              in         0 or VDD                                                                VDD switches the channel on, 0 switches it off (see below)
 I0..I4, Q0..Q4  in         0 or VDD                                                                DAC codes of the I and Q vectors, bit 0 the LSB
 IPOL, QPOL      in         0 or VDD                                                                VDD inverts the vector
 IBIAS           in         current from VCC, 20 uA PTAT (at 27 C); the pin sits at 1.84 to 2.05 V  RF bias reference
@@ -68,8 +69,8 @@ VDD             supply     1.2 V                                                
 GND             supply     0 V
 ==============  =========  ======================================================================  ============================================================================================================
 
-RANGE, the DAC bits and the polarity inputs each enter through 20 kOhm of rppd, which slows the
-logic edges that reach the analog cells. They are driven by the decoder through the kit's
+RANGE, EN, the DAC bits and the polarity inputs each enter through 20 kOhm of rppd, which slows
+the logic edges that reach the analog cells. They are driven by the decoder through the kit's
 sg13g2 standard-cell buffers.
 
 The reference sources need the headroom below at every corner (power bench, all bits set, high
@@ -105,6 +106,44 @@ word onto its outputs every clock, so a new range or state reaches the DACs one 
 sampled, and each modulator tail settles within 1 % in 1.7 to 2.1 ns after that edge
 (decoder_cosim, all four corners). After the OpenROAD flow the decoder is 1698 cells on
 37,620 um2 (clock tree and repair buffers included, fillers left out).
+
+Start-up and the off state
+--------------------------
+
+EN switches the whole channel off. In the bias cell EN low shunts the IBIAS and IREF mirror
+inputs to ground, so VBN and VGDAC fall to 0 V and every RF mirror and DAC unit stops, the
+keep-alive units too. The bias cell also shifts EN onto two VCC-level lines, ENABLE and
+ENABLE_BAR, which open the cascode-gate dividers of vecgen and outbuf and the quad-line and
+clamp dividers of the modulator, so the dividers draw no current either. What is left is the
+lna's own dividers (about 0.5 mA), the modulator's lower-pair bias divider (about 0.2 mA) and
+the references that the host still pushes into the shunts. Every HBT stays at or under 1.5 V and
+every sg13_lv device at or under 1.32 V in the off state and through both EN edges.
+
+A host brings the channel up in this order:
+
+1. Power both supplies and start the references, with rst_n low. Reset clears the table and
+   holds en_o low, so the channel stays off.
+2. Release reset and load the 32 table words through the write port, one a clock.
+3. Raise enable. en_o and with it EN rise one clock later.
+4. Wait 2 us for the wake-up, then select the range and state.
+
+Pulling enable low switches the channel off one clock later, with the table kept. The table
+is only lost at reset.
+
+============================================================  ================================  ==========================
+Figure                                                        Result                            Run
+============================================================  ================================  ==========================
+Supply power with EN low, all bits set, high range            2.45 mW at tt (limit 5 mW)        power, tt
+Gain less the gain with EN low, 24.1 GHz, code 24 on both     178 to 187 dB (limit 40 dB)       channel_sp, four corners
+Wake-up, EN high to both tails and Q1, Q2 within 1 %          1382 to 1714 ns (limit 2000 ns)   wakeup, four corners
+S11 with EN low, 23 to 25 GHz                                 -3.0 to -1.6 dB (shown)           channel_sp, four corners
+============================================================  ================================  ==========================
+
+The isolation is the simulated channel's, with ideal supplies and no substrate, package or
+bond-wire coupling, so a real part is limited by those paths long before 178 dB. The wake-up is
+set by the DAC gate line, which only IREF recharges: about 35 pF of decoupling and unit gates
+come up in 1.4 to 1.7 us, while VBN and the lna's currents settle within about 0.2 us. With EN
+low the input is no longer matched, because Q1 is off.
 
 Operating conditions
 --------------------

@@ -418,6 +418,7 @@ Third attempt, by analysis: the modulator's swing
    0.2 V peak differential, and a calibrated state never uses more than the weaker vector at full
    code. A degenerated pair's intercept lies two to three times above that clipping level, so
    the modulator sits 6 dB short, as the simulation shows. Three ways out were weighed:
+
    - Tails of 5 to 6 mA at the same loads add about 18 mW (two tails, 3.5 mA more each, at
      2.5 V), so power reaches about 89 mW at tt against the specification's 85 mW. The shared
      loads would also drop twice the voltage and take the quad headroom of the level plan.
@@ -425,6 +426,7 @@ Third attempt, by analysis: the modulator's swing
      holds the noise figure at 6.9 dB at ss_hot against the 8 dB limit.
    - The range step cannot take the gain out of the low range alone, because it is bounded to
      6 to 10 dB and already spans 6.9 to 8.4 dB over the corners.
+
    So the -8 dBm target is out of reach with this architecture within the power, noise figure
    and range rows. The lna stays as it was before the second attempt, and the stretch row stays
    printed as missed with its figure of -24.2 dBm at tt on the extracted core.

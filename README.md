@@ -31,6 +31,7 @@ The channel top is `tamebeam_channel` in `spice/tamebeam_channel.spice`.
 | RFIN | in | 0 V DC, through the input coil | antenna input, 50 Ohm |
 | OUTP, OUTN | out | about 1.3 to 1.8 V | differential output into the next stage |
 | RANGE | in | 0 / VDD | VDD selects the high range |
+| EN | in | 0 / VDD | VDD switches the channel on; low shunts both references and opens the bias dividers |
 | I0..I4, Q0..Q4 | in | 0 / VDD | DAC codes of the I and Q vectors, bit 0 is the LSB |
 | IPOL, QPOL | in | 0 / VDD | VDD inverts the vector |
 | IBIAS, IREF | in | current | 20 uA PTAT references for the RF mirrors and the DACs |
