@@ -56,7 +56,7 @@ def dac_deck(here: dict, folder: Path) -> Path:
         "vcc vcc 0 {vdd}",
         "vdd vdd 0 {vdd_lv}",
         "xref ibias iref vcc vdd 0 bench_references",
-        "xbias ibias iref vbn vgdac vcc 0 bias",
+        "xbias ibias iref vdd vbn vgdac enable enable_bar vcc vdd 0 bias",
         "xdac_i i0 i1 i2 i3 i4 tail_i vgdac vdd 0 dac5",
         "xdac_q q0 q1 q2 q3 q4 tail_q vgdac vdd 0 dac5",
         f"vtail_i tail_i 0 {TAIL_VOLTAGE}",
