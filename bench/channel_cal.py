@@ -10,51 +10,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from channel_common import (CAL_FREQUENCIES, NOMINAL, BenchError, ac_lines, alter_code, circuit,  # noqa: E402
-                            corner, measurement_settings, read_complex, report, run_ngspice, spiceinit)
+from channel_common import (NOMINAL, RANGES, BenchError, ac_lines, alter_code, calibrate, checks, circuit,  # noqa: E402
+                            corner, nominal_check, read_complex, report, run_ngspice, set_conditions, spiceinit)
 from tamebeam import cal, measure  # noqa: E402
 
 JUDGE_POINTS = 11
 JUDGE_START, JUDGE_STOP = 24.0e9, 24.25e9
 GAIN_INDEX = 4  # 24.1 GHz on the judging sweep
-RANGES = (0, 1)
-
-
-def nominal_check(lines: list[str], level: float) -> None:
-    """Supply currents at nominal with every bit set: the same in both runs if the mismatch draw is."""
-    lines += alter_code(31, 0, 31, 0, 1, level)
-    lines += ["op", "let check_icc = -1000*i(vcc)", "let check_idd = -1000*i(vdd)",
-              'echo "check_icc_ma = $&check_icc"', 'echo "check_idd_ma = $&check_idd"', "destroy all"]
-
-
-def set_conditions(lines: list[str], conditions: dict) -> None:
-    lines += [f"alter vcc dc={conditions['vdd']}", f"alter vdd dc={conditions['vdd_lv']}",
-              f"option temp={conditions['temp']}"]
-
-
-def calibration_deck(here: dict, folder: Path) -> Path:
-    level = NOMINAL["vdd_lv"]
-    lines = [".control", "set appendwrite", "set wr_singlescale"]
-    set_conditions(lines, NOMINAL)
-    nominal_check(lines, level)
-    for high, *codes in measurement_settings(cal.CODES):
-        lines += alter_code(*codes, high, level)
-        lines += ac_lines("cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
-    lines += [".endc", ".end"]
-    deck = folder / "calibrate.sp"
-    deck.write_text("channel_cal: calibration at nominal supply and 27 C\n" + circuit(here) + "\n".join(lines) + "\n")
-    return deck
-
-
-def measurements(values: np.ndarray) -> dict[int, cal.Measurement]:
-    per_range = 2 * 2 * len(cal.CODES) + 4
-    result = {}
-    for block, high in enumerate(RANGES):
-        chunk = values[block * per_range:(block + 1) * per_range]
-        vectors = chunk[:2 * 2 * len(cal.CODES)].reshape(2, 2, len(cal.CODES), len(CAL_FREQUENCIES))
-        zero = chunk[2 * 2 * len(cal.CODES):].reshape(2, 2, len(CAL_FREQUENCIES))
-        result[high] = cal.Measurement(frequencies=np.array(CAL_FREQUENCIES), vectors=vectors, zero=zero)
-    return result
 
 
 def judging_deck(here: dict, folder: Path, tables: dict[int, cal.Solution]) -> Path:
@@ -75,28 +37,6 @@ def judging_deck(here: dict, folder: Path, tables: dict[int, cal.Solution]) -> P
     deck = folder / "judge.sp"
     deck.write_text("channel_cal: every state at the corner\n" + circuit(here) + "\n".join(lines) + "\n")
     return deck
-
-
-def checks(output: str) -> tuple[float, float]:
-    values = {}
-    for line in output.splitlines():
-        if line.startswith("check_"):
-            name, _, value = line.partition("=")
-            values[name.strip()] = float(value)
-    if set(values) != {"check_icc_ma", "check_idd_ma"}:
-        raise BenchError("the nominal supply currents were not printed")
-    return values["check_icc_ma"], values["check_idd_ma"]
-
-
-def calibrate(here: dict, folder: Path) -> tuple[dict[int, cal.Solution], tuple[float, float]]:
-    """Run the production procedure at nominal conditions and return both ranges' tables."""
-    (folder / "cal.dat").unlink(missing_ok=True)
-    output = run_ngspice(calibration_deck(here, folder), folder / "calibrate.log")
-    values = read_complex(folder / "cal.dat", len(CAL_FREQUENCIES), 2 * (2 * 2 * len(cal.CODES) + 4))
-    tables = cal.solve_ranges(measurements(values))
-    words = cal.table_words(high=tables[1], low=tables[0])
-    (folder / "table.txt").write_text("".join(f"{word:03x}\n" for word in words))
-    return tables, checks(output)
 
 
 def main() -> int:

@@ -13,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import decoder_stimulus  # noqa: E402
-from channel_cal import calibrate  # noqa: E402
-from channel_common import ROOT, STDCELLS, BenchError, circuit, corner, report, run_ngspice, spiceinit  # noqa: E402
+from channel_common import (ROOT, STDCELLS, BenchError, calibrate, circuit, corner, report, run_ngspice,  # noqa: E402
+                            spiceinit)
 from tamebeam import cal, measure  # noqa: E402
 
 FREQUENCY = 24.1e9

@@ -10,15 +10,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from channel_cal import calibrate, nominal_check, set_conditions  # noqa: E402
-from channel_common import (CAL_FREQUENCIES, NOMINAL, BenchError, ac_lines, alter_code, circuit,  # noqa: E402
-                            corner, measurement_settings, read_complex, report, run_ngspice, spiceinit)
+from channel_common import (CAL_FREQUENCIES, NOMINAL, RANGES, BenchError, ac_lines, alter_code, calibrate,  # noqa: E402
+                            circuit, corner, measurement_settings, nominal_check, read_complex, report,
+                            run_ngspice, set_conditions, spiceinit)
 from tamebeam import cal, measure  # noqa: E402
 
 SWEEP_POINTS = 81
 SWEEP_START, SWEEP_STOP = 20e9, 28e9
 NOISE_POINTS = 41
-RANGES = (0, 1)
 
 
 def sweep(datafile: str) -> list[str]:

@@ -13,10 +13,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from channel_cal import checks, measurements, nominal_check, set_conditions  # noqa: E402
-from channel_common import (BITS, CAL_FREQUENCIES, NOMINAL, ROOT, BenchError, ac_lines, alter_code,  # noqa: E402
-                            circuit, corner, measurement_settings, read_complex, report, run_ngspice,
-                            spiceinit)
+from channel_common import (BITS, CAL_FREQUENCIES, NOMINAL, ROOT, BenchError, ac_lines, alter_code, checks,  # noqa: E402
+                            circuit, corner, measurement_settings, measurements, nominal_check, read_complex,
+                            report, run_ngspice, set_conditions, spiceinit)
 from tamebeam import cal, measure, model  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "tamebeam_channel.osdi"

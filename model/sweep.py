@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 
-from channel_common import CAL_FREQUENCIES, NOMINAL, BenchError, alter_code, read_complex, run_ngspice, spiceinit  # noqa: E402
+from channel_common import (CAL_FREQUENCIES, NOMINAL, BenchError, alter_code, read_complex, run_ngspice,  # noqa: E402
+                            set_conditions, spiceinit)
 from model_check import OSDI, model_circuit, states_deck  # noqa: E402
-from channel_cal import set_conditions  # noqa: E402
 from tamebeam import cal, measure  # noqa: E402
 
 TEMPS = np.arange(-40.0, 105.1, 5.0)
