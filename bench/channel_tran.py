@@ -21,28 +21,32 @@ FREQUENCY = 24.1e9
 STATES = [(1, 0), (1, 4), (1, 8), (1, 12)]
 CYCLES_PER_STATE = 4
 VINC = 5e-3
-# tone window after the clock edge that changes the state
+# tone window after the clock edge that changes the state; the tone stops when the reading ends
 TONE_ON, TONE_RAMP = 26e-9, 0.3e-9
-MEASURE_START, MEASURE_CYCLES = 27.2e-9, 24
-TONE_OFF = 28.6e-9
-POINTS_PER_CYCLE = 20
+MEASURE_START, MEASURE_CYCLES = 27.2e-9, 12
+TONE_OFF = MEASURE_START + MEASURE_CYCLES / FREQUENCY
+POINTS_PER_CYCLE = 14
+# Largest step while the tone is off. At 5 ns the ss_hot run stopped at a state change with a
+# timestep too small in the next stage's HBT.
+MAX_STEP = 2e-9
 
 
 def tone_source(starts: dict) -> str:
     """A PWL EMF that is quiet between states and carries the tone in each state's window.
 
-    Its points force the simulator's steps to about 2 ps inside the windows only.
+    Its points are breakpoints, which hold the simulator's steps under a picosecond inside the
+    windows only.
     """
     points = [(0.0, 0.0)]
     step = 1.0 / FREQUENCY / POINTS_PER_CYCLE
     for start in sorted(starts.values()):
         edge = start + decoder_stimulus.PERIOD / 2
         begin, end = edge + TONE_ON, edge + TONE_OFF
-        time = np.arange(begin, end, step)
-        envelope = np.clip((time - begin) / TONE_RAMP, 0.0, 1.0) * np.clip((end - time) / TONE_RAMP, 0.0, 1.0)
+        time = np.arange(begin, end + step, step)
+        envelope = np.clip((time - begin) / TONE_RAMP, 0.0, 1.0)
         value = 2 * VINC * envelope * np.cos(2 * np.pi * FREQUENCY * time)
         points += list(zip(time, value))
-        points.append((end + step, 0.0))
+        points.append((time[-1] + step, 0.0))
     body = "\n".join(f"+ {time:.6e} {value:.6e}" for time, value in points)
     return "vrf emf 0 pwl(\n" + body + " )"
 
@@ -72,7 +76,7 @@ def main() -> int:
         + f".include {STDCELLS}\n"
         + decoder_stimulus.netlist("stimulus.txt", "decoder", here["vdd_lv"])
         + ".control\nsave outp outn emf\n"
-        + f"tran 1p {stop:.6e} 0 0.5n\n"
+        + f"tran 1p {stop:.6e} 0 {MAX_STEP:.4e}\n"
         + "set wr_singlescale\nwrdata tran.dat v(outp) v(outn) v(emf)\n.endc\n.end\n")
     (folder / "tran.dat").unlink(missing_ok=True)
     run_ngspice(deck, folder / "transient.log", timeout=900)

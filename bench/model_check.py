@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from channel_common import (BITS, CAL_FREQUENCIES, NOMINAL, ROOT, BenchError, ac_lines, alter_code, checks,  # noqa: E402
-                            circuit, corner, measurement_settings, measurements, nominal_check, read_complex,
-                            report, run_ngspice, set_conditions, spiceinit)
+                            circuit, corner, measurement_settings, measurements, nominal_check, op_options,
+                            read_complex, report, run_ngspice, set_conditions, spiceinit)
 from tamebeam import cal, measure, model  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "tamebeam_channel.osdi"
@@ -30,11 +30,6 @@ BLOCK_CODES = (2, 8, 31)
 DAC_CODES = (0, 1, 2, 4, 8, 16)
 SWEEP_TEMPS = (-40.0, -20.0, 0.0, 27.0, 50.0, 75.0, 105.0)
 SWEEP_SUPPLIES = (2.375, 2.5, 2.625)
-# Each code change needs a new operating point. The first Newton attempt from the junction guess
-# fails on the channel and falls back to gmin stepping anyway, so we go straight to gmin stepping,
-# and at 105 C its steps spent up to 50 iterations each before giving up. Both limits cut the
-# run by about half and move the transfers by under 1 ppm.
-FAST_OP = ["option noopiter itl2=20"]
 PROBES = ("v(xdut.rfout)", "v(xdut.vip)-v(xdut.vin)", "v(xdut.vqp)-v(xdut.vqn)",
           "v(xdut.mod_p)-v(xdut.mod_n)", "v(outp)-v(outn)")
 
@@ -65,7 +60,7 @@ def dac_deck(here: dict, folder: Path) -> Path:
     lines += [".control"]
     for index, condition in enumerate(model.CONDITIONS):
         lines += [f"alter vcc dc={condition.vdd}", f"alter vdd dc={condition.vdd_lv}",
-                  f"option temp={condition.temp}"]
+                  f"option temp={condition.temp}", op_options(condition.temp)]
         for code in DAC_CODES:
             level = condition.vdd_lv
             for bit in range(5):
@@ -118,11 +113,12 @@ def _probe(datafile: str, points: int, start: float, stop: float) -> list[str]:
 
 
 def block_deck(here: dict, folder: Path) -> Path:
-    lines = [".control", "set appendwrite", "set wr_singlescale", *FAST_OP]
+    lines = [".control", "set appendwrite", "set wr_singlescale", op_options(NOMINAL["temp"])]
     set_conditions(lines, NOMINAL)
     nominal_check(lines, NOMINAL["vdd_lv"])
     for condition in model.CONDITIONS:
         set_conditions(lines, conditions_of(condition))
+        lines.append(op_options(condition.temp))
         for state in WIDE_STATES:
             lines += alter_code(*state, condition.vdd_lv)
             lines += _probe("wide.dat", BAND_POINTS, *BAND)
@@ -226,12 +222,13 @@ def model_calibration_deck(folder: Path, card: str) -> Path:
 def states_deck(folder: Path, name: str, text: str, runs: list, points: int, start: float, stop: float,
                 check: bool = False) -> Path:
     """A deck that sets each (conditions, range, table) in turn and writes every state's output."""
-    lines = [".control", "set appendwrite", "set wr_singlescale", *FAST_OP]
+    lines = [".control", "set appendwrite", "set wr_singlescale", op_options(NOMINAL["temp"])]
     if check:
         set_conditions(lines, NOMINAL)
         nominal_check(lines, NOMINAL["vdd_lv"])
     for conditions, high, solution in runs:
         set_conditions(lines, conditions)
+        lines.append(op_options(conditions["temp"]))
         for entry in solution.entries:
             lines += alter_code(entry.i_code, entry.i_pol, entry.q_code, entry.q_pol, high, conditions["vdd_lv"])
             lines += ac_lines(f"{name}.dat", points, start, stop)

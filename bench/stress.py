@@ -29,6 +29,9 @@ LOW_TONE = (720 * NS, 722.5 * NS, -15.0)
 HIGH_RANGE_AT = 760 * NS
 HIGH_TONE = (780 * NS, 782.5 * NS, -30.0)
 STOP = 784 * NS
+# largest step where no source moves; the tone windows set their own steps
+MAX_STEP = 5 * NS
+ENVELOPE_POINTS_PER_CYCLE = 10
 OPERATING = [(550 * NS, 600 * NS), (680 * NS, 700 * NS), (721 * NS, 722.5 * NS), (781 * NS, 782.5 * NS)]
 
 
@@ -38,14 +41,20 @@ def peak_emf(dbm: float) -> float:
 
 
 def tone() -> str:
-    step = 1.0 / FREQUENCY / 20
+    """A sine times an envelope that ramps over 0.3 ns at each end of the two windows.
+
+    Each envelope point is a breakpoint, so sampling the envelope every tenth of a cycle holds the
+    simulator's steps under about a picosecond inside the windows and leaves them free outside.
+    """
+    step = 1.0 / FREQUENCY / ENVELOPE_POINTS_PER_CYCLE
     points = [(0.0, 0.0)]
     for begin, end, dbm in (LOW_TONE, HIGH_TONE):
-        time = np.arange(begin, end, step)
+        time = np.arange(begin, end - step / 2, step)
         envelope = np.clip((time - begin) / 0.3e-9, 0, 1) * np.clip((end - time) / 0.3e-9, 0, 1)
-        points += list(zip(time, peak_emf(dbm) * envelope * np.sin(2 * np.pi * FREQUENCY * time)))
-        points.append((end + step, 0.0))
-    return "vrf emf 0 pwl(\n" + "\n".join(f"+ {t:.6e} {v:.6e}" for t, v in points) + " )"
+        points += list(zip(time, peak_emf(dbm) * envelope))
+        points.append((end, 0.0))
+    return ("venvelope envelope 0 pwl(\n" + "\n".join(f"+ {t:.6e} {v:.6e}" for t, v in points) + " )\n"
+            + f"brf emf 0 v = v(envelope) * sin({2 * np.pi * FREQUENCY:.10e} * time)")
 
 
 def step_source(name: str, node: str, changes: list[tuple[float, float]]) -> str:
@@ -90,7 +99,7 @@ def main() -> int:
 
     # Trapezoidal integration rings from point to point after the logic edges at the coarse steps
     # between the tone windows, by up to 60 mV on the DAC inverters; gear does not.
-    control = [".options method=gear", ".control", f"tran 1p {STOP:.4e} 0 1n"]
+    control = [".options method=gear", ".control", f"tran 1p {STOP:.4e} 0 {MAX_STEP:.4e}"]
     for index, (path, (collector, _base, emitter)) in enumerate(hbts):
         vce = pair(collector, emitter)
         control += [f"let vce = {vce}", f"meas tran hbt_max_{index} max vce",
