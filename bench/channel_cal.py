@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from channel_common import (NOMINAL, RANGES, BenchError, ac_lines, alter_code, calibrate, checks, circuit,  # noqa: E402
-                            corner, nominal_check, op_options, read_complex, report, run_ngspice, set_conditions,
+                            corner, nominal_check, OP_OPTIONS, read_complex, report, run_ngspice, set_conditions,
                             spiceinit)
 from tamebeam import cal, measure  # noqa: E402
 
@@ -22,11 +22,10 @@ GAIN_INDEX = 4  # 24.1 GHz on the judging sweep
 
 def judging_deck(here: dict, folder: Path, tables: dict[int, cal.Solution]) -> Path:
     conditions = {"vdd": here["vdd"], "vdd_lv": here["vdd_lv"], "temp": here["temp"]}
-    lines = [".control", "set appendwrite", "set wr_singlescale", op_options(NOMINAL["temp"])]
+    lines = [".control", "set appendwrite", "set wr_singlescale", OP_OPTIONS]
     set_conditions(lines, NOMINAL)
     nominal_check(lines, NOMINAL["vdd_lv"])
     set_conditions(lines, conditions)
-    lines.append(op_options(conditions["temp"]))
     level = conditions["vdd_lv"]
     for high in RANGES:
         for entry in tables[high].entries:

@@ -24,11 +24,11 @@ RANGES = (0, 1)
 
 # Every code change needs an operating point from scratch. From ngspice's junction guess the first
 # Newton attempt never converges on this channel and falls back to gmin stepping, so we go straight
-# to gmin stepping. A gmin step that runs out of iterations is retried with a smaller gmin change,
-# and the cap on each step that needed fewest iterations in all was 35 at 27 C and 20 at -40 and
-# 105 C. Both moved the transfers and noise by under 1 ppm.
-OP_ITERATIONS = {NOMINAL["temp"]: 35}
-CORNER_OP_ITERATIONS = 20
+# to gmin stepping. A gmin step that runs out of iterations is retried with a smaller gmin change.
+# With the enable in, a cap of 20 iterations a step needed the fewest in all over the first twelve
+# operating points of the calibration at tt, ss_hot and ff_cold (18 to 37 % fewer than a cap of 35)
+# and about as few as any other cap at -40 and 105 C; the transfers moved by about 1 ppm.
+OP_OPTIONS = "option noopiter itl2=20"
 
 
 class BenchError(RuntimeError):
@@ -169,10 +169,6 @@ def report(name: str, value: float) -> None:
 
 # calibration at nominal conditions, shared by every bench that calibrates the channel
 
-def op_options(temp: float) -> str:
-    return f"option noopiter itl2={OP_ITERATIONS.get(temp, CORNER_OP_ITERATIONS)}"
-
-
 def set_conditions(lines: list[str], conditions: dict) -> None:
     lines += [f"alter vcc dc={conditions['vdd']}", f"alter vdd dc={conditions['vdd_lv']}",
               f"option temp={conditions['temp']}"]
@@ -198,7 +194,7 @@ def checks(output: str) -> tuple[float, float]:
 
 def calibration_deck(here: dict, folder: Path) -> Path:
     level = NOMINAL["vdd_lv"]
-    lines = [".control", "set appendwrite", "set wr_singlescale", op_options(NOMINAL["temp"])]
+    lines = [".control", "set appendwrite", "set wr_singlescale", OP_OPTIONS]
     set_conditions(lines, NOMINAL)
     nominal_check(lines, level)
     for high, *codes in measurement_settings(cal.CODES):

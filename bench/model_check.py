@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from channel_common import (BITS, CAL_FREQUENCIES, NOMINAL, ROOT, BenchError, ac_lines, alter_code, checks,  # noqa: E402
-                            circuit, corner, measurement_settings, measurements, nominal_check, op_options,
+                            circuit, corner, measurement_settings, measurements, nominal_check, OP_OPTIONS,
                             read_complex, report, run_ngspice, set_conditions, spiceinit)
 from tamebeam import cal, measure, model  # noqa: E402
 
@@ -57,10 +57,10 @@ def dac_deck(here: dict, folder: Path) -> Path:
         f"vtail_q tail_q 0 {TAIL_VOLTAGE}",
     ]
     lines += [f"v{bit} {bit} 0 dc 0" for bit in BITS if bit not in ("ipol", "qpol")]
-    lines += [".control"]
+    lines += [".control", OP_OPTIONS]
     for index, condition in enumerate(model.CONDITIONS):
         lines += [f"alter vcc dc={condition.vdd}", f"alter vdd dc={condition.vdd_lv}",
-                  f"option temp={condition.temp}", op_options(condition.temp)]
+                  f"option temp={condition.temp}"]
         for code in DAC_CODES:
             level = condition.vdd_lv
             for bit in range(5):
@@ -113,12 +113,11 @@ def _probe(datafile: str, points: int, start: float, stop: float) -> list[str]:
 
 
 def block_deck(here: dict, folder: Path) -> Path:
-    lines = [".control", "set appendwrite", "set wr_singlescale", op_options(NOMINAL["temp"])]
+    lines = [".control", "set appendwrite", "set wr_singlescale", OP_OPTIONS]
     set_conditions(lines, NOMINAL)
     nominal_check(lines, NOMINAL["vdd_lv"])
     for condition in model.CONDITIONS:
         set_conditions(lines, conditions_of(condition))
-        lines.append(op_options(condition.temp))
         for state in WIDE_STATES:
             lines += alter_code(*state, condition.vdd_lv)
             lines += _probe("wide.dat", BAND_POINTS, *BAND)
@@ -222,13 +221,12 @@ def model_calibration_deck(folder: Path, card: str) -> Path:
 def states_deck(folder: Path, name: str, text: str, runs: list, points: int, start: float, stop: float,
                 check: bool = False) -> Path:
     """A deck that sets each (conditions, range, table) in turn and writes every state's output."""
-    lines = [".control", "set appendwrite", "set wr_singlescale", op_options(NOMINAL["temp"])]
+    lines = [".control", "set appendwrite", "set wr_singlescale", OP_OPTIONS]
     if check:
         set_conditions(lines, NOMINAL)
         nominal_check(lines, NOMINAL["vdd_lv"])
     for conditions, high, solution in runs:
         set_conditions(lines, conditions)
-        lines.append(op_options(conditions["temp"]))
         for entry in solution.entries:
             lines += alter_code(entry.i_code, entry.i_pol, entry.q_code, entry.q_pol, high, conditions["vdd_lv"])
             lines += ac_lines(f"{name}.dat", points, start, stop)
