@@ -27,7 +27,9 @@ MEASURE_START, MEASURE_CYCLES = 27.2e-9, 12
 TONE_OFF = MEASURE_START + MEASURE_CYCLES / FREQUENCY
 POINTS_PER_CYCLE = 14
 # Largest step while the tone is off. At 5 ns the ss_hot run stopped at a state change with a
-# timestep too small in the next stage's HBT.
+# timestep too small in the next stage's HBT. Without the pacing source's breakpoints ahead of the
+# clock edges that change the state, the ss_hot and ss_cold runs stopped at such an edge with a
+# time reversal in the Icarus shim.
 MAX_STEP = 2e-9
 
 
@@ -75,6 +77,7 @@ def main() -> int:
         + circuit(here, bits="logic", rf=tone_source(starts))
         + f".include {STDCELLS}\n"
         + decoder_stimulus.netlist("stimulus.txt", "decoder", here["vdd_lv"])
+        + decoder_stimulus.pacing(cycles)
         + ".control\nsave outp outn emf\n"
         + f"tran 1p {stop:.6e} 0 {MAX_STEP:.4e}\n"
         + "set wr_singlescale\nwrdata tran.dat v(outp) v(outn) v(emf)\n.endc\n.end\n")

@@ -561,3 +561,32 @@ The enable logic added a fifth of the operating-point iterations (channel_cal's 
    unchanged (25527). This is not fixed here. Each operating point of the deck falls back to gmin
    stepping, in which the switching nodes take extra steps, so the bench's operating-point options
    are the place to recover it.
+
+benches, second pass
+--------------------
+
+model_check stopped on the bias cell's new ports (clean-clone CI, faults check)
+   The enable gave the bias cell the ports EN, ENABLE, ENABLE_BAR and VDD. Every deck that
+   instantiates the channel followed, but model_check's DAC deck instantiates the bias cell on its
+   own and kept the old six ports, so ngspice stopped with "Too few parameters for subcircuit type
+   bias" and model_check gave no figure at any corner. CI failed after 2028 s, and the faults
+   check reported that phase_error_sweep failed without the DAC fault too. The deck now ties EN to
+   VDD and names the two enable lines (model_check, tt: phase_diff_deg 0.426 deg,
+   phase_rms_sweep_deg 1.117 deg, as before the enable).
+
+One gmin-step cap for every temperature (channel_cal, tt, ss_hot and ff_cold)
+   With the enable in, a cap of 35 iterations a gmin step at 27 C was no longer the best. Over the
+   first twelve operating points of each calibration deck, a cap of 20 took 3599 Newton
+   iterations against 4403 at tt, 1847 against 2934 at ss_hot and 2557 against 3052 at ff_cold,
+   and the judging decks at -40 and 105 C already used 20. The benches now use 20 everywhere; the
+   transfers moved by at most 1.3 ppm. channel_cal took 129 s of CPU at tt and 137 s at ss_hot
+   against 146 s and 158 s (``signoff sim signoff/tamebeam.toml channel_cal --corner tt`` and
+   ``--corner ss_hot``, three runs on the machine).
+
+channel_tran stopped with a time reversal in the Icarus shim (clean-clone CI, ss_hot and ss_cold)
+   With steps of up to 2 ns and the 2 us wake-up wait, the ss_hot and ss_cold runs stopped at a
+   clock edge that changes the state (2.485 us and 2.445 us): the step that crossed the edge was cut
+   back after the decoder had already moved on. tt and ff_cold ran. The deck now carries the
+   pacing source of decoder_cosim, whose breakpoints sit 1 ns and 0.5 ns ahead of each edge that
+   can move the decoder's outputs, and both corners run (channel_tran, ss_hot: 16.61 dB,
+   0.694 deg; ss_cold: 18.18 dB, 0.427 deg).
