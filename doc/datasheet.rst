@@ -104,8 +104,8 @@ en_o                                   1              to EN, enable registered o
 A table word is {q_pol, q_code[4:0], i_pol, i_code[4:0]}. The decoder registers the addressed
 word onto its outputs every clock, so a new range or state reaches the DACs one clock after it is
 sampled, and each modulator tail settles within 1 % in 1.7 to 2.1 ns after that edge
-(decoder_cosim, all four corners). After the OpenROAD flow the decoder is 1698 cells on
-37,620 um2 (clock tree and repair buffers included, fillers left out).
+(decoder_cosim, all four corners). After the OpenROAD flow the decoder is 1752 cells on
+38,857 um2 (clock tree and repair buffers included, fillers left out).
 
 Start-up and the off state
 --------------------------
@@ -129,6 +129,9 @@ A host brings the channel up in this order:
 
 Pulling enable low switches the channel off one clock later, with the table kept. The table
 is only lost at reset.
+
+The figures of the off state come from the same run as the performance table below, on the
+extracted core.
 
 ============================================================  ================================  ==========================
 Figure                                                        Result                            Run
@@ -161,7 +164,7 @@ Input level, survived                                  -15 dBm (low range), -30 
 
 Within these conditions no HBT sees more than 1.5 V collector to emitter and no sg13_lv device
 more than 1.32 V, at power-up (VCC up before the references), at codes 0 and 31 and with the
-input tones above (stress bench, largest 1.46 V and 1.27 V).
+input tones above, and through both EN edges (stress bench, largest 1.45 V and 1.27 V).
 
 Calibration
 -----------
@@ -220,7 +223,8 @@ Performance
 Figures over the four corners of the specification (tt; ss at 2.375 V and 105 C; ss at 2.375 V
 and -40 C; ff at 2.625 V and -40 C). Gain is the differential voltage gain into the next stage's
 input per volt of available source voltage, not S21. Every row below comes from one run of
-``signoff run signoff/tamebeam.toml`` (inside ``make signoff`` on 2026-12-20), in which the
+``signoff run signoff/tamebeam.toml`` (inside the ``.ci/run`` of a clean clone of commit 8256da1
+on 2026-12-21), in which the
 channel benches simulate the extracted core. The model rows come from model_check in the same
 run, and the decoder rows from its Icarus testbench and OpenROAD flow.
 
@@ -228,28 +232,29 @@ run, and the decoder rows from its Icarus testbench and OpenROAD flow.
 Figure                                                              Limit                Result                 Run, worst corner         Source
 ==================================================================  ===================  =====================  ========================  ========================
 Gain, high range, 24.1 GHz, mean of 16 states                       at least 10 dB       17.0 to 24.6 dB        channel_cal, ss_hot       extracted core
-Range step (high less low)                                          6 to 10 dB           6.9 to 8.4 dB          channel_cal, ss_hot       extracted core
+Range step (high less low)                                          6 to 10 dB           7.5 to 9.2 dB          channel_cal, ff_cold      extracted core
+Range step, 6 mismatch samples at ss_hot                            6 to 10 dB           6.82 to 7.62 dB        channel_cal, ss_hot       extracted core
 Noise figure, high range, worst state                               at most 8 dB         3.2 to 6.9 dB          channel_cal, ss_hot       extracted core
-Noise figure, 6 mismatch samples at ss_hot                          at most 8 dB         6.73 to 7.21 dB        channel_cal, ss_hot       extracted core
-RMS phase error, 24.0 to 24.25 GHz, both ranges                     at most 6 deg        0.45 to 1.76 deg       channel_cal, ss_hot       extracted core
-RMS gain error, 24.0 to 24.25 GHz, both ranges                      at most 1 dB         0.09 to 0.20 dB        channel_cal, ss_hot       extracted core
-RMS phase error, 6 mismatch samples at -40 and 105 C                at most 6 deg        1.02 to 1.32 deg       channel_cal, tt at -40 C  extracted core
-RMS gain error, 6 mismatch samples at -40 and 105 C                 at most 1 dB         0.10 to 0.19 dB        channel_cal, tt at 105 C  extracted core
-S11, 23 to 25 GHz, both ranges                                      at most -10 dB       -17.9 to -13.8 dB      channel_sp, ff_cold       extracted core
-Power, high range, every bit set                                    at most 85 mW at tt  71.1 mW                power, tt                 extracted core
+Noise figure, 6 mismatch samples at ss_hot                          at most 8 dB         6.77 to 7.10 dB        channel_cal, ss_hot       extracted core
+RMS phase error, 24.0 to 24.25 GHz, both ranges                     at most 6 deg        0.58 to 1.76 deg       channel_cal, ss_hot       extracted core
+RMS gain error, 24.0 to 24.25 GHz, both ranges                      at most 1 dB         0.08 to 0.21 dB        channel_cal, ss_hot       extracted core
+RMS phase error, 6 mismatch samples at -40 and 105 C                at most 6 deg        0.92 to 1.24 deg       channel_cal, tt at 105 C  extracted core
+RMS gain error, 6 mismatch samples at -40 and 105 C                 at most 1 dB         0.10 to 0.23 dB        channel_cal, tt at 105 C  extracted core
+S11, 23 to 25 GHz, both ranges                                      at most -10 dB       -18.0 to -13.8 dB      channel_sp, ff_cold       extracted core
+Power, high range, every bit set                                    at most 85 mW at tt  73.4 mW                power, tt                 extracted core
 Largest HBT collector-emitter voltage                               at most 1.5 V        1.29 to 1.43 V         stress, ff_cold           extracted core
-The same at ff, 105 C and 2.625 V                                   at most 1.5 V        1.46 V                 stress, ff_cold at 105 C  extracted core
+The same at ff, 105 C and 2.625 V                                   at most 1.5 V        1.45 V                 stress, ff_cold at 105 C  extracted core
 Largest sg13_lv terminal voltage                                    at most 1.32 V       1.16 to 1.27 V         stress, ff_cold           extracted core
 Beta-helper phase margin                                            at least 45 deg      79.3 to 81.8 deg       bias_loop, ff_cold        extracted core
-Quadrant states in transient, rms phase error                       at most 6 deg at tt  0.08 deg               channel_tran, tt          extracted core
-Quadrant states in transient, gain                                  at least 10 dB       16.6 to 23.0 dB        channel_tran, ss_hot      extracted core
-Model against transistors, largest state phase difference           at most 3 deg        0.43 to 0.51 deg       model_check, ss_cold      model and extracted core
+Quadrant states in transient, rms phase error                       at most 6 deg at tt  0.23 deg               channel_tran, tt          extracted core
+Quadrant states in transient, gain                                  at least 10 dB       16.6 to 23.1 dB        channel_tran, ss_hot      extracted core
+Model against transistors, largest state phase difference           at most 3 deg        0.43 to 0.50 deg       model_check, ss_cold      model and extracted core
 RMS phase error over -40 to 105 C and 2.375 to 2.625 V, 27 C table  at most 6 deg        1.09 to 1.39 deg       model_check, ff_cold      model
 Rollett factor, 1 to 60 GHz (shown)                                 above 1              above 2.8e9            channel_sp, ss_hot        extracted core
 Tail settling after a code change (shown)                           within 20 ns         1.7 to 2.1 ns          decoder_cosim, ss_hot     extracted core
-RMS phase error at tt (stretch)                                     at most 3 deg        0.45 deg               channel_cal, tt           extracted core
+RMS phase error at tt (stretch)                                     at most 3 deg        0.58 deg               channel_cal, tt           extracted core
 Low-range IIP3 at tt (stretch)                                      at least -8 dBm      -24.2 dBm, missed      iip3, tt                  extracted core
-Decoder testbench, failures of its checks                           0 of at least 512    0 of 891               decoder_tb                RTL in Icarus
+Decoder testbench, failures of its checks                           0 of at least 512    0 of 1943              decoder_tb                RTL in Icarus
 Decoder outputs unknown after reset                                 0                    0                      decoder_tb                RTL in Icarus
 Decoder routing and antenna violations                              0                    0                      decoder_flow              OpenROAD flow
 Decoder worst slack, slow and fast, 5 % derate, 100 MHz             at least 0 ns        +0.19 ns (hold, fast)  decoder_flow              OpenROAD flow
@@ -279,27 +284,28 @@ Over temperature and supply
 ---------------------------
 
 The table below is the transistor channel at tt with the extracted core, calibrated once at 27 C
-and judged at each temperature with that table (``make temperature-sweep``: ``signoff sim
+and judged at each temperature with that table (``make temperature-sweep`` on 2026-12-21, on the
+design of commit 8256da1: ``signoff sim
 signoff/tamebeam.toml channel_cal --corner tt --at temp=-40,-10,27,60,105``). Phase and gain
 errors are the worst over 24.0 to 24.25 GHz and both ranges.
 
 ===========  ================  ==========  ============  ===============  ==============
 Temperature  Gain, high range  Range step  Noise figure  RMS phase error  RMS gain error
 ===========  ================  ==========  ============  ===============  ==============
--40 C        22.5 dB           7.9 dB      3.8 dB        0.89 deg         0.11 dB
--10 C        22.2 dB           7.9 dB      4.2 dB        0.65 deg         0.08 dB
-27 C         21.7 dB           8.0 dB      4.7 dB        0.45 deg         0.09 dB
-60 C         21.3 dB           8.0 dB      5.1 dB        0.62 deg         0.12 dB
-105 C        20.7 dB           8.0 dB      5.7 dB        1.02 deg         0.17 dB
+-40 C        22.1 dB           8.6 dB      3.8 dB        0.91 deg         0.11 dB
+-10 C        21.7 dB           8.6 dB      4.2 dB        0.68 deg         0.09 dB
+27 C         21.3 dB           8.7 dB      4.7 dB        0.58 deg         0.08 dB
+60 C         20.9 dB           8.7 dB      5.1 dB        0.79 deg         0.11 dB
+105 C        20.3 dB           8.7 dB      5.6 dB        1.20 deg         0.16 dB
 ===========  ================  ==========  ============  ===============  ==============
 
 The Verilog-A model of the channel (``model/tamebeam_channel.va``) carries the longer sweeps.
 Its parameters come from block simulations of the channel at tt, and it was swept from -40 to
 105 C and 2.375 to 2.625 V with the table that the calibration fits on the model at 27 C and
 2.5 V (``make model-sweep``, recorded in ``doc/model_sweep.rst``). The worst rms phase error is
-1.11 deg (-40 C, 2.625 V) and the worst rms gain error 0.18 dB (105 C, 2.375 V). At -40 and
-105 C and 2.5 V the model reads 0.99 and 0.90 deg where the transistors above read 0.89 and
-1.02 deg.
+1.12 deg (-40 C, 2.625 V) and the worst rms gain error 0.18 dB (105 C, 2.375 V). At -40 and
+105 C and 2.5 V the model reads 0.99 and 0.90 deg where the transistors above read 0.91 and
+1.20 deg.
 
 .. image:: plots/model_sweep.png
 
@@ -343,8 +349,8 @@ the capacitance with Magic and simulates the extracted cell at the four corners.
 =================================  =========================  ==================  ===============  ==============================================
 Cell                               Area                       Wiring capacitance  DRC, LVS         Row on the extracted cell
 =================================  =========================  ==================  ===============  ==============================================
-vecgen                             41,776 um2 (384 x 109 um)  899 fF              0 errors, match  vector angle 85 to 115 deg: 91.3 to 101.6 deg
-modulator (without its two coils)  23,965 um2 (253 x 95 um)   857 fF              0 errors, match  full-scale gain at least 4 dB: 4.84 to 6.73 dB
+vecgen                             41,776 um2 (384 x 109 um)  905 fF              0 errors, match  vector angle 85 to 115 deg: 91.3 to 101.6 deg
+modulator (without its two coils)  23,965 um2 (253 x 95 um)   974 fF              0 errors, match  full-scale gain at least 4 dB: 4.84 to 6.73 dB
 =================================  =========================  ==================  ===============  ==============================================
 
 .. image:: plots/vecgen.png

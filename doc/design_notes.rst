@@ -590,3 +590,39 @@ channel_tran stopped with a time reversal in the Icarus shim (clean-clone CI, ss
    pacing source of decoder_cosim, whose breakpoints sit 1 ns and 0.5 ns ahead of each edge that
    can move the decoder's outputs, and both corners run (channel_tran, ss_hot: 16.61 dB,
    0.694 deg; ss_cold: 18.18 dB, 0.427 deg).
+
+Channel benches at about nine tenths of their CPU time, not two fifths (clean-clone CI)
+   The aim was a clean-clone ``.ci/run`` of at most 90 CPU-minutes with the enable in. It took
+   156 CPU-minutes (commit 8256da1, 26 min 25 s on 8 cores), against 172 before. Each of three
+   attempts is kept here.
+
+   First, the operating points. A channel_cal run solves about 110 of them, one for every code
+   change, each from ngspice's junction guess: the direct Newton attempt ends in NaN in the bias
+   cell's reference diode XQD (its self-heating node) and falls back to gmin stepping, 230 to 400
+   Newton iterations at about 4 ms each (219 PSP MOS, 104 HBTs and 122 rppd; the PSP evaluation is
+   the largest part of a load). With the benches going straight to gmin stepping, at most 20
+   iterations a step, a tt run takes 129 s of CPU against 160 s for the design and bench before
+   this work (``signoff sim signoff/tamebeam.toml channel_cal --corner tt``), although the enable
+   added about a fifth of the iterations.
+
+   Second, warm starts, which would have cut each point to a few iterations. A .nodeset of every
+   node from the solved point still fell back to gmin stepping and made each iteration ten times
+   slower (one point 20.1 s against 1.9 s); nodesets on the two reference pins, or on the 26 nodes
+   of the bias cell, left the count unchanged (436 and 431 iterations against 431). Source
+   stepping and the older gmin stepping failed outright in XQD. ngspice solves the point again
+   before every AC or noise analysis, so an operating point cannot be carried from one code to
+   the next.
+
+   Third, the transients. In stress 77 % of the time points fall in the two 2.5 ns tone windows,
+   where the truncation error holds the steps near 0.6 ps; in channel_tran 81 % fall in the four
+   1.7 ns windows, at about 0.67 ps with trtol at 1, which ngspice sets whenever XSPICE devices are
+   in the circuit (a looser trtol stopped decoder_cosim at ss, see above). The envelope source and
+   5 ns steps of stress, the shorter reading of channel_tran and the coarse, paced steps of
+   decoder_cosim paid for the 4 us of EN low and wake-up in stress and the 2 us wake-up wait in
+   the two cosimulations, and little more: on one run at tt, channel_tran takes 293 s of CPU against
+   467 s with its former tone and steps on the same design (``signoff sim ... channel_tran --corner
+   tt``), and stress 864 s for its four runs against 851 s before the enable.
+
+   What is left would change an analysis: a calibration that measures fewer codes, one
+   calibration shared by the -40 C and 105 C runs of each mismatch sample, or shorter tone
+   windows. The CPU aim stays open.

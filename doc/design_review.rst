@@ -3,11 +3,13 @@ Design review
 
 The plan of the channel was reviewed before any design work, a second review of the plan added
 two cases later (S1, S2), and the plan for the drawn core, model, logic and faults had its own
-review (L1 to L5). Each finding below names the failing case, its severity, the fix taken (or the
+review (L1 to L5). A review of the plan for the channel's enable and the benches' CPU time added E1
+to E4. Each finding below names the failing case, its severity, the fix taken (or the
 reason for none) and the test or run that covers it. Figures of R1 to R12, S1 and S2 come from
 ``signoff run signoff/tamebeam.toml`` on the schematic of the first cut, and figures of L1 to L5
 from the same command with vecgen and modulator extracted from their layouts, unless the cell
-names another bench. A corner range means the worst and best of tt, ss_hot, ss_cold and ff_cold.
+names another bench. Figures of E1 to E4 come from the clean-clone ``.ci/run`` named under "CPU
+time with the enable" below. A corner range means the worst and best of tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +180,57 @@ names another bench. A corner range means the worst and best of tt, ss_hot, ss_c
      - Run times in the table below. channel_cal, stress, channel_tran and decoder_cosim still
        run over their per-run budgets on a fully loaded machine; the whole check stays under the
        30-minute aim.
+   * - E1
+     - Off power: with the references at zero, vecgen (1.24 mA) and modulator (1.38 mA) still drew
+       6.55 mW. vecgen's cascode-gate divider kept its tail cascodes on, so eight 9.9 kOhm bleeds
+       pulled about 1.04 mA through the idle pairs, and the modulator's four quad-base dividers
+       drew 0.65 mA.
+     - serious
+     - EN on the channel top (20 kOhm of rppd, driven through sg13g2_buf_1 on every bench). EN low
+       shunts the IBIAS and IREF mirror inputs in the bias cell, and the bias cell shifts EN onto
+       the VCC lines ENABLE and ENABLE_BAR, which open the cascode-gate dividers of vecgen and
+       outbuf (the tail cascodes open and the bleeds stop) and the quad-line and clamp dividers of
+       the modulator, whose lines then rest on a high-impedance holder. vecgen and modulator are
+       redrawn: DRC 0 errors and LVS match (``signoff run signoff/vecgen.toml`` and
+       ``signoff/modulator.toml``, both SIGNOFF PASS, 41,776 and 23,965 um2).
+     - power with EN low at tt: 2.45 mW (power_off, limit 5 mW). stress holds EN low for 2 us with
+       every bit set and crosses both EN edges in every run: vce 1.29 to 1.43 V (ff_cold),
+       lv_voltage 1.16 to 1.27 V (ff_cold), and at ff, 105 C and 2.625 V vce_fast_hot 1.45 V and
+       lv_voltage_fast_hot 1.27 V, all under 1.5 V and 1.32 V (clean-clone CI run below).
+   * - E2
+     - Wake-up: EN low grounds VGDAC and only IREF recharges it, about 35 pF, so the tails need
+       about 1.2 us at ss_cold; a transient that steps states right after EN reads tails still off.
+     - serious
+     - Bound of 2000 ns at every corner as a row, on a transient with the RF off and coarse steps
+       (the wakeup bench); no VGDAC boost. The decoder registers enable into en_o, cleared by
+       reset. channel_tran starts with EN low, loads the table, raises EN, waits 201 clocks and
+       then steps the states; decoder_cosim waits the same.
+     - wakeup 1382 to 1714 ns (ss_cold), limit 2000 ns. channel_tran after the wake-up:
+       function_typical 0.229 deg at tt, function 16.6 to 23.1 dB (ss_hot). decoder_cosim after
+       the wake-up: dac_settle 1.73 to 2.12 ns (ss_hot). decoder_tb checks en_o after reset, one clock after
+       enable, and enable before and after a table load: 1943 checks, 0 failed.
+   * - E3
+     - Faults go blind once lna and dac5 are drawn: their faults patch only the schematics.
+     - serious
+     - Open. lna and dac5 are still simulated from their schematics, so both circuit faults
+       still reach the channel; the patch of layout and schematic together comes with their
+       layouts.
+     - faults check of the clean-clone CI run below: lna_replica_resistor_swapped caught by s11
+       (-1.86 dB at ff_cold), dac5_msb_switch_narrow by phase_error_sweep (8.67 deg at ss_hot).
+   * - E4
+     - CPU sum: halving the five channel benches leaves about 96 CPU-minutes before the enable,
+       and drawing four more cells adds more.
+     - moderate
+     - Every operating point goes straight to gmin stepping with at most 20 iterations a step;
+       channel_tran stops its tone when the reading ends and reads 12 cycles; stress drives its
+       tones as an envelope times a sine, with 5 ns steps between them; decoder_cosim steps up to
+       20 ns between paced clock edges; the shared deck helpers are in bench/channel_common.py.
+       The aim of 90 CPU-minutes is not met: the enable added about a fifth of the Newton
+       iterations of every operating point, the 2 us wake-up wait to channel_tran and
+       decoder_cosim and 4 us of EN-low and wake-up to every stress run, and what is left is set
+       by operating points that ngspice starts from scratch and by the tone windows' time steps
+       (design notes, "Channel benches at about nine tenths of their CPU time").
+     - CPU table below: the clean-clone ``.ci/run`` took 157 CPU-minutes against 172.
 
 Run times
 ---------
@@ -280,3 +333,235 @@ runs beside them, so it is not on the critical path. ``.ci/run`` on a clean clon
 that work (commit 0a8b0a5), with an empty HOME and nothing else in its environment but PATH, spent 1682 s in ``make
 check`` (28 minutes, the channel's spec check 1456 s and its faults check 186 s), and every
 configuration ended in SIGNOFF PASS with the same figures as the work tree.
+
+CPU time with the enable
+------------------------
+
+The aim for this work was a clean-clone ``.ci/run`` of at most 90 CPU-minutes (user plus system
+time, as bash's ``time`` prints it) with the enable in, so that a machine of 2 cores stays well
+inside CI's 120 minutes. It is not met. The runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clean-clone ``.ci/run``, empty HOME, 8 cores
+     - Wall
+     - CPU (user + system)
+     - Verdict
+   * - before this work, as recorded by CI
+     - 27 min 41 s
+     - 172 min
+     - green
+   * - commit c241241 (this work before the channel_tran fix)
+     - 25 min 38 s
+     - 153 min 52 s + 3 min 4 s = 157 min
+     - failed: channel_tran stopped at ss_hot and ss_cold
+   * - commit 8256da1
+     - 26 min 25 s
+     - 152 min 40 s + 3 min 8 s = 156 min
+     - green, SIGNOFF PASS on all three configurations, ``make check`` 1582 s
+
+Seconds summed over the runs of each bench in the channel's spec check. The before column is
+the one CI recorded; the after column is read from the run folders of commit 8256da1 (first file
+written to last file written, each run). Both are wall-clock times of runs that share 8 cores
+with eight to ten others, so they run above the CPU that each run uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before
+     - After
+     - After / before
+   * - channel_cal
+     - 22
+     - 4690 s
+     - 4296 s
+     - 92 %
+   * - channel_tran
+     - 4
+     - 1803 s
+     - 1267 s
+     - 70 %
+   * - stress
+     - 7
+     - 1646 s
+     - 1369 s
+     - 83 %
+   * - decoder_cosim
+     - 4
+     - 543 s
+     - 531 s
+     - 98 %
+   * - model_check
+     - 4
+     - 388 s
+     - 469 s
+     - 121 %
+   * - decoder_flow
+     - 1
+     - 561 s
+     - 521 s
+     - 93 %
+   * - wakeup (new)
+     - 4
+     - none
+     - 51 s
+     -
+   * - channel_sp, iip3, bias_loop, power, decoder_tb
+     - 11
+     - not recorded apart
+     - 204 s
+     -
+
+CPU of one run at tt, user plus system time of ``signoff sim signoff/tamebeam.toml BENCH
+--corner tt --samples 0`` under ``/usr/bin/time``, before on the commit at the start of this
+work (dc3ed8b) and after on this work, each with up to eight runs on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - After / before
+   * - channel_cal
+     - 160.2 s
+     - 128.8 s
+     - 80 %
+   * - channel_tran
+     - 409.6 s
+     - 293.0 s (before the pacing source; ss_hot 275.2 s and ss_cold 258.1 s with it)
+     - 72 %
+   * - stress, tt and its three crossings
+     - 851.1 s
+     - 863.8 s
+     - 101 %
+   * - decoder_cosim
+     - 123.8 s
+     - 103.9 s
+     - 84 %
+   * - model_check
+     - 101.0 s
+     - 113.8 s
+     - 113 %
+
+channel_cal takes 80 % of its CPU before this work with the enable's extra iterations in, and
+channel_tran 63 % of what the present design costs with its former tone and steps (293 s against
+467 s at tt). The enable added about a fifth of the Newton iterations of every
+operating point, a 2 us wake-up wait to channel_tran and decoder_cosim, and 4 us of EN low and
+wake-up to every stress run. The three attempts and what is left are in the design notes
+("Channel benches at about nine tenths of their CPU time, not two fifths").
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of the spec check of commit 8256da1 against the spec check of ``signoff run
+signoff/tamebeam.toml`` at the start of this work (commit dc3ed8b), row by row: the largest change
+over the row's corners and samples. The design changed as well as the benches, so a row's
+change is split where runs allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 44
+
+   * - Row
+     - Largest change
+     - Of limit
+     - Reason
+   * - gain
+     - -0.44 dB at tt (21.74 to 21.31 dB)
+     - 4.4 %
+     - The lna's sixth pass alone gives 21.44 dB (channel_cal at tt on commit 8d8aaf8), and the
+       redrawn cells with the enable the remaining -0.13 dB.
+   * - low_range
+     - +0.76 dB at ff_cold (8.40 to 9.16 dB)
+     - 7.6 %
+     - Intended: the low range's share of the lna mirror is centred at ss_hot for the range step
+       under mismatch (8.71 dB at tt on commit 8d8aaf8).
+   * - low_range_mismatch
+     - +1.21 dB on ss_hot sample 4 (6.17 to 7.38 dB)
+     - 12 %
+     - Intended, as above; the least sample is now 6.82 dB (sample 3), 0.82 dB above the floor.
+       Four more draws read 7.39 to 7.60 dB (``signoff sim signoff/tamebeam.toml channel_cal
+       --corner ss_hot --seed 11 --samples 4``).
+   * - noise_figure
+     - -0.007 dB at ff_cold
+     - 0.1 %
+     -
+   * - phase_error, phase_error_typical
+     - +0.12 deg at tt (0.45 to 0.58 deg)
+     - 2.0 %, 4.1 %
+     - The lna's sixth pass (0.60 deg at tt on commit 8d8aaf8): the calibration's worst state
+       moves with the vectors it is given.
+   * - gain_error
+     - +0.011 dB at ff_cold (0.143 to 0.154 dB)
+     - 1.1 %
+     - The same calibration residue, with the lna change and the redraws; not split further.
+   * - phase_error_mismatch, gain_error_mismatch, noise_figure_mismatch
+     - -0.34 deg (tt, -40 C, sample 4), +0.057 dB (tt, 105 C, sample 3), -0.21 dB (ss_hot,
+       sample 1)
+     - 5.7 %, 5.7 %, 2.6 %
+     - The lna's Q2 and Q7 are now fourteen instances instead of two, so each fixed seed draws a
+       new set of mismatch values over the whole channel: every sample is a new draw.
+   * - s11
+     - -0.024 dB at ss_hot
+     - 0.2 %
+     -
+   * - power
+     - +2.36 mW at tt (71.08 to 73.43 mW)
+     - 2.8 %
+     - The lna's sixth pass (36.25 mA from VCC against 35.33 mA on commit 8d8aaf8 alone); the enable
+       adds 0.02 mA.
+   * - vce
+     - +0.017 V at ss_cold (1.323 to 1.340 V)
+     - 1.1 %
+     - A new case: the largest VCE at ss_cold is now the modulator's QCII at 2802 ns, as EN rises
+       after 2 us low.
+   * - vce_fast_hot
+     - -0.016 V (1.461 to 1.445 V)
+     - 1.1 %
+     - vecgen's cascode-gate divider now comes on through its header over about 100 ns, so QA2T
+       no longer peaks on the power-up ramp; the largest is the lna's Q2 at 56 ns.
+   * - lv_voltage, lv_voltage_fast_hot, vce_powerup
+     - +0.0001 V, +0.0002 V, +0.001 V
+     - under 0.1 %
+     -
+   * - bias_stability
+     - +0.007 deg at ff_cold
+     - under 0.1 %
+     -
+   * - function, function_typical
+     - -0.48 dB at tt (20.90 to 20.41 dB), +0.15 deg at tt (0.08 to 0.23 deg)
+     - 4.8 %, 2.5 %
+     - The design: with the former tone and steps the present design reads 20.43 dB and 0.20 deg
+       (channel_tran at tt), so the bench's change is -0.016 dB and +0.025 deg.
+   * - model_agreement, phase_error_sweep
+     - +0.002 deg at ss_hot, +0.004 deg at ff_cold
+     - under 0.1 %
+     -
+   * - dac_settle
+     - -0.013 ns at ss_cold
+     - 0.1 %
+     -
+   * - iip3_low
+     - +0.007 dB at tt
+     - 0.1 %
+     -
+   * - decoder_bench, decoder_reset, decoder_route, decoder_slack
+     - none, none, none, -0.0001 ns
+     - none
+     -
+   * - decoder_checks
+     - 891 to 1943
+     - above the floor
+     - The testbench's checks of enable and en_o.
+   * - rollett
+     - +2.1e9 at ff_cold (1.85e10 to 2.05e10)
+     - (shown)
+     - The factor of a reverse transfer near zero in simulation; it stays above 2.8e9.
+   * - power_off, isolation, wakeup
+     - new rows
+     -
+     - 2.45 mW at tt; 178 to 187 dB; 1382 to 1714 ns.

@@ -15,7 +15,7 @@ tt, in which the block simulations ran on the channel with the extracted vecgen 
 supplies move together, so 2.375 V goes with 1.14 V on VDD. Every figure below comes from the model,
 not from the transistors.
 
-``make model-sweep`` wrote this file and ``doc/model_sweep.csv`` on 2026-12-20, from the
+``make model-sweep`` wrote this file and ``doc/model_sweep.csv`` on 2026-12-21, from the
 parameters in ``build/model_sweep/signoff/spec/model_check/tt``.
 ``doc/plots/model_sweep.py`` draws the plot below from the CSV.
 
@@ -24,22 +24,22 @@ Phase and gain error
 
 The tables give the RMS phase error (deg) and RMS gain error (dB) of the sixteen states, each the
 worst of 24.0, 24.125 and 24.25 GHz and of both ranges. The worst phase error of the whole sweep is
-1.11 deg (-40 C, 2.625 V, low range, 24.25 GHz), and the worst gain error is 0.18 dB.
+1.12 deg (-40 C, 2.625 V, low range, 24.25 GHz), and the worst gain error is 0.18 dB.
 
 ========  =======  =====  =======
 temp (C)  2.375 V  2.5 V  2.625 V
 ========  =======  =====  =======
--40       0.88     0.99   1.11
--25       0.76     0.87   0.99
+-40       0.88     0.99   1.12
+-25       0.76     0.87   1.00
 -10       0.65     0.75   0.88
 5         0.54     0.64   0.76
-20        0.46     0.55   0.66
+20        0.46     0.54   0.66
 35        0.49     0.49   0.56
-50        0.56     0.53   0.54
+50        0.57     0.53   0.54
 65        0.67     0.60   0.58
-80        0.79     0.70   0.64
-95        0.92     0.81   0.74
-105       1.01     0.90   0.81
+80        0.79     0.70   0.65
+95        0.93     0.82   0.74
+105       1.02     0.90   0.81
 ========  =======  =====  =======
 
 ========  =======  =====  =======
@@ -52,7 +52,7 @@ temp (C)  2.375 V  2.5 V  2.625 V
 20        0.08     0.07   0.07
 35        0.10     0.09   0.08
 50        0.11     0.10   0.09
-65        0.13     0.11   0.10
+65        0.13     0.12   0.10
 80        0.15     0.13   0.12
 95        0.17     0.15   0.13
 105       0.18     0.16   0.15

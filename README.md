@@ -57,7 +57,8 @@ A table word is {q_pol, q_code[4:0], i_pol, i_code[4:0]}.
 
 ## Results
 
-Every channel figure below comes from one run of `signoff run signoff/tamebeam.toml`, in which
+Every channel figure below comes from one run of `signoff run signoff/tamebeam.toml` (inside the
+`.ci/run` of a clean clone of commit 8256da1 on 2026-12-21), in which
 vecgen and modulator are their extracted layouts (Magic, capacitance only) and lna, outbuf, both
 DACs and bias are schematics with estimated wire loads. The coils, the modulator's two 200 pH
 peaking coils among them, are lumped models of Q 15 in the channel top, because the kit has no
@@ -68,30 +69,35 @@ Gain is the differential voltage gain into the next stage's input, not S21.
 | Row | Limit | Result | Bench, worst corner | Source |
 |---|---|---|---|---|
 | Gain, high range, 24.1 GHz, mean of 16 states | at least 10 dB | 17.0 to 24.6 dB | channel_cal, ss_hot | extracted core |
-| Range step (high less low) | 6 to 10 dB | 6.9 to 8.4 dB | channel_cal, ss_hot | extracted core |
+| Range step (high less low) | 6 to 10 dB | 7.5 to 9.2 dB | channel_cal, ff_cold | extracted core |
+| Range step, 6 mismatch samples at ss_hot | 6 to 10 dB | 6.82 to 7.62 dB | channel_cal, ss_hot | extracted core |
 | Noise figure, high range, worst state | at most 8 dB | 3.2 to 6.9 dB | channel_cal, ss_hot | extracted core |
-| Noise figure, 6 mismatch samples at ss_hot | at most 8 dB | 6.73 to 7.21 dB | channel_cal, ss_hot | extracted core |
-| RMS phase error, 24.0 to 24.25 GHz, both ranges | at most 6 deg | 0.45 to 1.76 deg | channel_cal, ss_hot | extracted core |
-| RMS gain error, 24.0 to 24.25 GHz, both ranges | at most 1 dB | 0.09 to 0.20 dB | channel_cal, ss_hot | extracted core |
-| RMS phase error, 6 mismatch samples at -40 and 105 C | at most 6 deg | 1.02 to 1.32 deg | channel_cal, tt -40 C | extracted core |
-| RMS gain error, 6 mismatch samples at -40 and 105 C | at most 1 dB | 0.10 to 0.19 dB | channel_cal, tt 105 C | extracted core |
-| S11, 23 to 25 GHz, both ranges | at most -10 dB | -17.9 to -13.8 dB | channel_sp, ff_cold | extracted core |
-| Power, high range, every bit set | at most 85 mW | 71.1 mW | power, tt | extracted core |
+| Noise figure, 6 mismatch samples at ss_hot | at most 8 dB | 6.77 to 7.10 dB | channel_cal, ss_hot | extracted core |
+| RMS phase error, 24.0 to 24.25 GHz, both ranges | at most 6 deg | 0.58 to 1.76 deg | channel_cal, ss_hot | extracted core |
+| RMS gain error, 24.0 to 24.25 GHz, both ranges | at most 1 dB | 0.08 to 0.21 dB | channel_cal, ss_hot | extracted core |
+| RMS phase error, 6 mismatch samples at -40 and 105 C | at most 6 deg | 0.92 to 1.24 deg | channel_cal, tt 105 C | extracted core |
+| RMS gain error, 6 mismatch samples at -40 and 105 C | at most 1 dB | 0.10 to 0.23 dB | channel_cal, tt 105 C | extracted core |
+| S11, 23 to 25 GHz, both ranges | at most -10 dB | -18.0 to -13.8 dB | channel_sp, ff_cold | extracted core |
+| Power, high range, every bit set | at most 85 mW | 73.4 mW | power, tt | extracted core |
+| Power with EN low, every bit set | at most 5 mW | 2.45 mW | power, tt | extracted core |
+| Gain less the gain with EN low, 24.1 GHz | at least 40 dB | 178 to 187 dB | channel_sp, ss_cold | extracted core |
+| Wake-up, EN high to both tails and Q1, Q2 within 1 % | at most 2000 ns | 1382 to 1714 ns | wakeup, ss_cold | extracted core |
+| S11 with EN low, 23 to 25 GHz (shown) | none | -3.0 to -1.6 dB | channel_sp, ss_cold | extracted core |
 | Largest HBT collector-emitter voltage | at most 1.5 V | 1.29 to 1.43 V | stress, ff_cold | extracted core |
 | The same before the references start, 2.625 V | at most 1.5 V | 1.38 (-40 C), 1.43 V (105 C) | stress, tt at 2.625 V | extracted core |
-| The same at ff, 105 C and 2.625 V | at most 1.5 V | 1.46 V | stress, ff_cold at 105 C | extracted core |
+| The same at ff, 105 C and 2.625 V | at most 1.5 V | 1.45 V | stress, ff_cold at 105 C | extracted core |
 | Largest sg13_lv terminal voltage | at most 1.32 V | 1.16 to 1.27 V | stress, ff_cold | extracted core |
 | The same at ff, 105 C and 2.625 V | at most 1.32 V | 1.27 V | stress, ff_cold at 105 C | extracted core |
 | Beta-helper phase margin | at least 45 deg | 79.3 to 81.8 deg | bias_loop, ff_cold | extracted core |
-| Transient through the quadrant states, RMS phase error | at most 6 deg (tt) | 0.08 deg | channel_tran, tt | extracted core |
-| Transient through the quadrant states, gain | at least 10 dB | 16.6 to 23.0 dB | channel_tran, ss_hot | extracted core |
-| Model against transistors, largest state phase difference at 24.1 GHz | at most 3 deg | 0.43 to 0.51 deg | model_check, ss_cold | model and extracted core |
+| Transient through the quadrant states, RMS phase error | at most 6 deg (tt) | 0.23 deg | channel_tran, tt | extracted core |
+| Transient through the quadrant states, gain | at least 10 dB | 16.6 to 23.1 dB | channel_tran, ss_hot | extracted core |
+| Model against transistors, largest state phase difference at 24.1 GHz | at most 3 deg | 0.43 to 0.50 deg | model_check, ss_cold | model and extracted core |
 | RMS phase error over -40 to 105 C and 2.375 to 2.625 V with the 27 C table | at most 6 deg | 1.09 to 1.39 deg | model_check, ff_cold | model |
 | Rollett factor, 1 to 60 GHz (shown) | above 1 | above 2.8e9 | channel_sp, ss_hot | extracted core |
 | Tail settling after a code change, slower tail (shown) | within 20 ns | 1.7 to 2.1 ns | decoder_cosim, ss_hot | extracted core |
-| RMS phase error at tt (stretch) | at most 3 deg | 0.45 deg | channel_cal, tt | extracted core |
+| RMS phase error at tt (stretch) | at most 3 deg | 0.58 deg | channel_cal, tt | extracted core |
 | Low-range IIP3 (stretch) | at least -8 dBm | -24.2 dBm, missed | iip3, tt | extracted core |
-| Decoder testbench: failures, checks | 0 failures, at least 512 checks | 0 of 891 | decoder_tb | RTL in Icarus |
+| Decoder testbench: failures, checks | 0 failures, at least 512 checks | 0 of 1943 | decoder_tb | RTL in Icarus |
 | Decoder output bits unknown after reset | 0 | 0 | decoder_tb | RTL in Icarus |
 | Decoder after routing: DRC and antenna violations | 0 | 0 | decoder_flow | OpenROAD flow |
 | Decoder worst slack, slow and fast corners, 5 % derate, 100 MHz | at least 0 ns | +0.19 ns (hold, fast) | decoder_flow | OpenROAD flow |
@@ -102,10 +108,10 @@ schematics, and one row each on the extracted cell at the four corners.
 
 | Cell | Area | Wiring capacitance | DRC, LVS | Row on the extracted cell |
 |---|---|---|---|---|
-| vecgen | 41,776 um2 (384 x 109 um) | 899 fF | 0 errors, match | vector angle 85 to 115 deg: 91.3 to 101.6 deg (ff_cold) |
-| modulator (without its two coils) | 23,965 um2 (253 x 95 um) | 857 fF | 0 errors, match | full-scale gain at least 4 dB: 4.84 to 6.73 dB (ss_hot) |
+| vecgen | 41,776 um2 (384 x 109 um) | 905 fF | 0 errors, match | vector angle 85 to 115 deg: 91.3 to 101.6 deg (ff_cold) |
+| modulator (without its two coils) | 23,965 um2 (253 x 95 um) | 974 fF | 0 errors, match | full-scale gain at least 4 dB: 4.84 to 6.73 dB (ss_hot) |
 
-The least HBT collector-emitter voltage in operation and under the stress tones is 0.61 V
+The least HBT collector-emitter voltage in operation and under the stress tones is 0.605 V
 (stress, ss_hot), against the 0.6 V floor of the level plan. The Rollett factor is large because
 the simulated reverse path has no substrate or supply coupling. The low range misses its
 linearity target. Its design notes keep three attempts: two on the lna, each taken back because
@@ -120,10 +126,10 @@ applies to a copy of the project, and each must make its row fail:
 
 | Patch | Slip | Caught by (faults check of `make signoff`) |
 |---|---|---|
-| `lna_replica_resistor_swapped` | the Q1 replica's emitter resistor with width and length swapped | s11, -1.9 dB at ff_cold |
+| `lna_replica_resistor_swapped` | the Q1 replica's emitter resistor with width and length swapped | s11, -1.86 dB at ff_cold |
 | `dac5_msb_switch_narrow` | the DAC's MSB output switch drawn 3.2 um wide instead of 32 um, so bit 4 loses weight as it warms | phase_error_sweep on the model, 8.67 deg at ss_hot |
 | `modulator_crossed_quad_bases` | the quad bases of one Gilbert cell crossed in the layout script | LVS of the modulator |
-| `decoder_address_swapped` | the decoder reads its table at {state, range} | decoder_bench, 682 failed checks |
+| `decoder_address_swapped` | the decoder reads its table at {state, range} | decoder_bench, 1501 failed checks |
 
 The block benches were also run once outside CI at six crossings of process, supply,
 temperature and passives that the locked corners leave out (`make crossings`, recorded in
