@@ -49,8 +49,8 @@ layouts, and stress ran at the two crossings that can raise a collector-emitter 
 Results
 -------
 
-The figures come from ``make crossings`` (``signoff sim bench/crossings.toml``) on the design as
-committed with this page. A VCE figure is held to the 1.5 V limit of the specification and to
+The figures come from ``make crossings`` (``signoff sim bench/crossings.toml``), run on
+2026-12-21 on the design of commit deed931, with the channel enable and the lna's sixth pass in. A VCE figure is held to the 1.5 V limit of the specification and to
 the 0.6 V floor of the level plan, an lv figure to 1.32 V, and a block figure to the locked row
 it feeds (S11 at most -10 dB, range step 6 to 10 dB, phase margin at least 45 deg) or to the plan
 (vector angle 100 +- 15 deg). The worst crossing of each figure is named.
@@ -71,12 +71,12 @@ it feeds (S11 at most -10 dB, range step 6 to 10 dB, phase margin at least 45 de
      -
    * - lna_ac
      - range step
-     - 6.89 dB, ss_cold_high (8.76 dB at ff_hot_low)
-     - yes
+     - 9.53 dB, ff_hot_low (7.56 dB at ss_cold_high)
+     - yes, 0.47 dB under the ceiling
      -
    * - lna_ac
      - noise figure (lna alone)
-     - 4.49 dB, ss_hot_bcs
+     - 4.47 dB, ss_hot_bcs
      - yes
      -
    * - lna_ac
@@ -91,12 +91,12 @@ it feeds (S11 at most -10 dB, range step 6 to 10 dB, phase margin at least 45 de
      -
    * - vecgen_ac
      - I/Q ratio
-     - +1.89 dB, ss_cold_high
+     - +1.90 dB, ss_cold_high
      - yes (no row, plan 1 dB)
      - open, see the design notes on the drawn vecgen
    * - vecgen_ac
      - least VCE in operation, largest with the references off
-     - 0.70 V (ss_hot_bcs), 1.46 V (ff_hot_low and ff_hot_high)
+     - 0.69 V (ss_hot_bcs), 1.46 V (ff_hot_low and ff_hot_high)
      - yes
      -
    * - modulator_ac
@@ -109,9 +109,14 @@ it feeds (S11 at most -10 dB, range step 6 to 10 dB, phase margin at least 45 de
      - 0.69 to 1.27 V
      - yes
      -
+   * - modulator_ac
+     - largest VCE with EN low
+     - 1.39 V, ss_cold_high and ff_hot_high
+     - yes
+     -
    * - outbuf_ac
      - VCE in operation, references off
-     - 0.71 V (ss_hot_bcs), 1.44 V (ff_hot_low and ff_hot_high)
+     - 0.70 V (ss_hot_bcs), 1.43 V (ff_hot_low and ff_hot_high)
      - yes
      - cascode gate and bleed, see below
    * - dac5_dc
@@ -131,7 +136,8 @@ it feeds (S11 at most -10 dB, range step 6 to 10 dB, phase margin at least 45 de
      -
    * - stress
      - largest HBT VCE, power-up and operation
-     - 1.40 V (ss_cold_high), 1.30 V (ff_hot_low)
+     - 1.40 V (ss_cold_high), 1.30 V (ff_hot_low), with EN low for 2 us and both of its edges in each
+       run
      - yes
      -
    * - stress
@@ -147,6 +153,11 @@ it feeds (S11 at most -10 dB, range step 6 to 10 dB, phase margin at least 45 de
 
 The stress runs at ff_hot_low stopped at the code step with a timestep too small and were
 repeated by the bench with reltol=1e-4, as it does at any corner.
+
+The lna's low-range share, centred at ss_hot for the range step under mismatch, raised the step
+at fast and hot silicon: 9.53 dB at ff_hot_low on lna_ac, against 8.76 dB before, 0.47 dB under
+the 10 dB ceiling of the range-step row. No locked corner is there; ff_cold reads 9.16 dB on the
+whole channel.
 
 What failed at the crossings
 ----------------------------
