@@ -192,14 +192,18 @@ def checks(output: str) -> tuple[float, float]:
     return values["check_icc_ma"], values["check_idd_ma"]
 
 
+def calibration_settings(lines: list[str], datafile: str) -> None:
+    """The production calibration's settings at nominal supply, each read at CAL_FREQUENCIES."""
+    for high, *codes in measurement_settings(cal.CODES):
+        lines += alter_code(*codes, high, NOMINAL["vdd_lv"])
+        lines += ac_lines(datafile, len(CAL_FREQUENCIES), CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
+
+
 def calibration_deck(here: dict, folder: Path) -> Path:
-    level = NOMINAL["vdd_lv"]
     lines = [".control", "set appendwrite", "set wr_singlescale", OP_OPTIONS]
     set_conditions(lines, NOMINAL)
-    nominal_check(lines, level)
-    for high, *codes in measurement_settings(cal.CODES):
-        lines += alter_code(*codes, high, level)
-        lines += ac_lines("cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
+    nominal_check(lines, NOMINAL["vdd_lv"])
+    calibration_settings(lines, "cal.dat")
     lines += [".endc", ".end"]
     deck = folder / "calibrate.sp"
     deck.write_text("channel_cal: calibration at nominal supply and 27 C\n" + circuit(here) + "\n".join(lines) + "\n")

@@ -36,8 +36,8 @@ MAX_STEP = 2e-9
 def tone_source(starts: dict) -> str:
     """A PWL EMF that is quiet between states and carries the tone in each state's window.
 
-    Its points are breakpoints, which hold the simulator's steps under a picosecond inside the
-    windows only.
+    Its points are breakpoints a fourteenth of a cycle apart inside the windows only; there the
+    truncation error sets steps of about 0.7 ps.
     """
     points = [(0.0, 0.0)]
     step = 1.0 / FREQUENCY / POINTS_PER_CYCLE

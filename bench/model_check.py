@@ -13,9 +13,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from channel_common import (BITS, CAL_FREQUENCIES, NOMINAL, ROOT, BenchError, ac_lines, alter_code, checks,  # noqa: E402
-                            circuit, corner, measurement_settings, measurements, nominal_check, OP_OPTIONS,
-                            read_complex, report, run_ngspice, set_conditions, spiceinit)
+from channel_common import (BITS, CAL_FREQUENCIES, NOMINAL, ROOT, BenchError, ac_lines, alter_code,  # noqa: E402
+                            calibration_settings, checks, circuit, corner, measurements,
+                            nominal_check, OP_OPTIONS, read_complex, report, run_ngspice, set_conditions,
+                            spiceinit)
 from tamebeam import cal, measure, model  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "tamebeam_channel.osdi"
@@ -206,12 +207,9 @@ def model_circuit(card: str) -> str:
 
 
 def model_calibration_deck(folder: Path, card: str) -> Path:
-    level = NOMINAL["vdd_lv"]
     lines = [".control", "set appendwrite", "set wr_singlescale"]
     set_conditions(lines, NOMINAL)
-    for high, *codes in measurement_settings(cal.CODES):
-        lines += alter_code(*codes, high, level)
-        lines += ac_lines("model_cal.dat", 3, CAL_FREQUENCIES[0], CAL_FREQUENCIES[-1])
+    calibration_settings(lines, "model_cal.dat")
     lines += [".endc", ".end"]
     deck = folder / "model_cal.sp"
     deck.write_text("model_check: calibration of the model at 27 C\n" + model_circuit(card) + "\n".join(lines) + "\n")

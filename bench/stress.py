@@ -49,8 +49,8 @@ def peak_emf(dbm: float) -> float:
 def tone() -> str:
     """A sine times an envelope that ramps over 0.3 ns at each end of the two windows.
 
-    Each envelope point is a breakpoint, so sampling the envelope every tenth of a cycle holds the
-    simulator's steps under about a picosecond inside the windows and leaves them free outside.
+    Each envelope point is a breakpoint, a tenth of a cycle apart inside the windows and none
+    outside them; inside, the truncation error sets steps of about 0.6 ps.
     """
     step = 1.0 / FREQUENCY / ENVELOPE_POINTS_PER_CYCLE
     points = [(0.0, 0.0)]
