@@ -339,7 +339,7 @@ CPU time with the enable
 
 The aim for this work was a clean-clone ``.ci/run`` of at most 90 CPU-minutes (user plus system
 time, as bash's ``time`` prints it) with the enable in, so that a machine of 2 cores stays well
-inside CI's 120 minutes. It is not met. The runs:
+inside CI's 120 minutes. It is not met. The runs, whose CPU differs by about 4 % between two runs of the same benches:
 
 .. list-table::
    :header-rows: 1
@@ -360,6 +360,10 @@ inside CI's 120 minutes. It is not met. The runs:
      - 26 min 25 s
      - 152 min 40 s + 3 min 8 s = 156 min
      - green, SIGNOFF PASS on all three configurations, ``make check`` 1582 s
+   * - commit ae3e2bc (the same benches, one helper shared, decks byte-identical)
+     - 27 min 42 s
+     - 158 min 40 s + 3 min 15 s = 162 min
+     - green, every figure the same as on 8256da1, ``make check`` 1658 s
 
 Seconds summed over the runs of each bench in the channel's spec check. The before column is
 the one CI recorded; the after column is read from the run folders of commit 8256da1 (first file
