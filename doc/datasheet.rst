@@ -104,8 +104,11 @@ en_o                                   1              to EN, enable registered o
 A table word is {q_pol, q_code[4:0], i_pol, i_code[4:0]}. The decoder registers the addressed
 word onto its outputs every clock, so a new range or state reaches the DACs one clock after it is
 sampled, and each modulator tail settles within 1 % in 1.7 to 2.1 ns after that edge
-(decoder_cosim, all four corners). After the OpenROAD flow the decoder is 1752 cells on
-38,857 um2 (clock tree and repair buffers included, fillers left out).
+(decoder_cosim, all four corners). This is the tails' settling. The RF output takes longer after
+a change of IPOL or QPOL, and after a change of RANGE it has not settled one clock after the
+edge, so a host allows more than one clock after a range change before it relies on the output.
+After the OpenROAD flow the decoder is 1752 cells on 38,857 um2 (clock tree and repair buffers
+included, fillers left out).
 
 Start-up and the off state
 --------------------------
